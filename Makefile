@@ -1,0 +1,58 @@
+PYTHON ?= .venv/bin/python
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY := $(KIT_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SAR_PORTS := clk rst_n en cal_start cmp_out vccd vss code0 code1 code2 code3 code4 cal_done rep_en sample step cmp_clk
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all venv rtl synth gmid sizes test typical signoff pending check clean
+
+all: rtl synth
+
+venv: .venv/bin/python
+
+.venv/bin/python:
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet numpy scipy scikit-rf pytest matplotlib
+
+rtl: build/rtl/cal_sar.vvp
+
+build/rtl/cal_sar.vvp: rtl/cal_sar.sv rtl/cal_sar_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ rtl/cal_sar_cosim.sv rtl/cal_sar.sv
+
+synth: build/synth/cal_sar.spice
+
+build/synth/cal_sar.v: rtl/cal_sar.sv tools/synth_cal_sar.tcl
+	mkdir -p build/synth
+	LIBERTY=$(LIBERTY) OUT=$@ yosys -q -l build/synth/yosys.log -c tools/synth_cal_sar.tcl
+
+build/synth/cal_sar.spice: build/synth/cal_sar.v tools/netlist_spice.py
+	python3 tools/netlist_spice.py $< $@ --kit $(KIT_LIB)/spice/sky130_fd_sc_hd.spice --ports "$(SAR_PORTS)"
+
+gmid:
+	$(PYTHON) design/gmid.py --out build/gmid
+
+sizes: gmid
+	$(PYTHON) design/cancel.py --tables build/gmid
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+typical: all
+	signoff sim signoff/tabard_lna.toml lna wake --corner tt
+
+signoff: all
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+check: all
+	$(PYTHON) -m pytest -q tests
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) -s pending; exit $$status
+
+clean:
+	rm -rf build

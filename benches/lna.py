@@ -1,0 +1,168 @@
+"""lna bench: power-on calibration by cal_sar in d_cosim, then S-parameters and noise at the chosen code."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tabard import bench, noise, sparams, wrdata  # noqa: E402
+
+BAND = (0.3e9, 2.5e9)
+CLOCK_NS = 50.0
+RESET_RELEASE_NS = 101.0
+STOP_NS = 1800.0
+POWER_WINDOW_NS = (1550.0, 1750.0)
+LIVE_AGREEMENT_MV = 1.0
+
+# devices whose V_DS - V_dsat is printed
+CORE_DEVICES = {"cg": "xcore.xmcg", "src": "xcore.xmsrc", "cs": "xcore.xmcs", "cas": "xcore.xmcas",
+                "sf": "xcore.xmsf", "sink": "xcore.xmsink"}
+REPLICA_DEVICE = "xreplica.xreplica"
+NFET = "msky130_fd_pr__nfet_01v8"
+
+
+def device(path, quantity):
+    return f"@m.xdut.{path}.{NFET}[{quantity}]"
+
+
+def calibration(setting, net):
+    replica = REPLICA_DEVICE
+    deck = f"""{net}
+{bench.sources(f'''vreset rst_n 0 pwl(0 0 {RESET_RELEASE_NS - 1}n 0 {RESET_RELEASE_NS}n {{vdd}})
+venable en 0 {{vdd}}
+vstart cal_start 0 0''')}
+rsource port_in 0 50
+rload port_out 0 50
+.control
+set wr_singlescale
+set wr_vecnames
+save v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.rep_en) v(xdut.live) i(vdda) i(vccd)
+save {device(replica, 'vds')} {device(replica, 'vdsat')}
+tran 0.5n {STOP_NS}n
+let replica_margin = {device(replica, 'vds')} - {device(replica, 'vdsat')}
+let supply_power = -(i(vdda) + i(vccd)) * {setting.vdd}
+wrdata calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.rep_en) v(xdut.live) replica_margin supply_power
+.endc"""
+    bench.run(setting, "calibration", deck)
+    table = wrdata.read(setting.folder / "calibration.txt")
+    time = table["time"] * 1e9
+    half = setting.vdd / 2
+    done = np.nonzero(table["v(cal_done)"] > half)[0]
+    if len(done) == 0 or time[done[0]] < RESET_RELEASE_NS:
+        raise bench.BenchError("cal_done never rose after reset")
+    done_ns = float(np.interp(half, table["v(cal_done)"][done[0] - 1:done[0] + 1], time[done[0] - 1:done[0] + 1]))
+    if done_ns > POWER_WINDOW_NS[0] - 50:
+        raise bench.BenchError(f"cal_done rose at {done_ns:.1f} ns, too late for the power window")
+    end = time >= STOP_NS - 1
+    bits = [int(np.mean(table[f"v(code{bit})"][end]) > half) for bit in range(5)]
+    searching = table["v(xdut.rep_en)"] > half
+    if not np.any(searching):
+        raise bench.BenchError("the replica was never enabled")
+    window = (time > POWER_WINDOW_NS[0]) & (time < POWER_WINDOW_NS[1])
+    power = np.trapezoid(table["supply_power"][window], time[window]) / (time[window][-1] - time[window][0])
+    before = (time > done_ns - 6) & (time < done_ns - 1)
+    return {
+        "code": sum(bit << index for index, bit in enumerate(bits)),
+        "bits": bits,
+        "cal_cycles": (done_ns - RESET_RELEASE_NS) / CLOCK_NS,
+        "power_mw": power * 1e3,
+        "replica_margin_mv": float(np.min(table["replica_margin"][searching])) * 1e3,
+        "live_cal_mv": float(np.mean(table["v(xdut.live)"][before])) * 1e3,
+    }
+
+
+def small_signal(setting, net, bits):
+    codes = " ".join(f"held_code{index}={bit}" for index, bit in enumerate(bits))
+    reset_code = " ".join(f"held_code{index}={int(index == 4)}" for index in range(5))
+    margins = " ".join(f"{device(path, 'vds')} {device(path, 'vdsat')}" for path in (*CORE_DEVICES.values(), REPLICA_DEVICE))
+    printed = "\n".join(f"print {device(path, 'vds')} - {device(path, 'vdsat')}" for path in CORE_DEVICES.values())
+    deck = f"""{net}
+.param {codes} held_replica=1
+{bench.sources('''vreset rst_n 0 {vdd}
+venable en 0 {vdd}
+vstart cal_start 0 0''')}
+vport1 port_in 0 dc 0 ac 1 portnum 1 z0 50
+vport2 port_out 0 dc 0 ac 0 portnum 2 z0 50
+.control
+set wr_singlescale
+set wr_vecnames
+save all {margins}
+op
+let live = v(xdut.live)
+print live
+{printed}
+alterparam held_replica=0
+reset
+sp dec 50 10meg 10g
+wrdata sparameters.txt s_1_1 s_1_2 s_2_1 s_2_2
+noise v(port_out) vport1 dec 50 100meg 4g
+setplot noise1
+wrdata noise.txt inoise_spectrum
+alterparam {reset_code}
+reset
+sp dec 50 10meg 10g
+wrdata sparameters_reset_code.txt s_1_1 s_1_2 s_2_1 s_2_2
+.endc"""
+    log = bench.run(setting, "small_signal", deck)
+    values = bench.measures(log)
+    margins = {}
+    for name, path in CORE_DEVICES.items():
+        key = f"@m.xdut.{path}.{NFET}[vds]".lower()
+        found = [value for label, value in _printed(log) if label.startswith(key)]
+        if not found:
+            raise bench.BenchError(f"no saturation margin printed for {path}")
+        margins[f"sat_{name}_mv"] = found[0] * 1e3
+    if "live" not in values:
+        raise bench.BenchError("the replica source voltage was not printed")
+    return values["live"] * 1e3, margins
+
+
+def _printed(log):
+    for line in log.splitlines():
+        label, equals, number = line.partition(" = ")
+        if equals:
+            try:
+                yield label.strip().lower(), float(number.split()[0])
+            except (ValueError, IndexError):
+                continue
+
+
+def main():
+    setting = bench.Setting()
+    logic = bench.logic_model(setting)
+    held = (bench.ROOT / "rtl/cal_sar_held.spice").read_text()
+    found = calibration(setting, bench.netlist(setting, logic))
+    live_mv, margins = small_signal(setting, bench.netlist(setting, held), found["bits"])
+    net = sparams.network(setting.folder / "sparameters.txt")
+    reset_net = sparams.network(setting.folder / "sparameters_reset_code.txt")
+    frequency, figure = noise.read(setting.folder / "noise.txt")
+    values = {
+        "cal_cycles": found["cal_cycles"],
+        "code": found["code"],
+        "s21_min_db": sparams.s21_min_db(net, *BAND),
+        "nf_max_db": noise.worst_in_band(frequency, figure, *BAND),
+        "nf_1g_db": noise.at(frequency, figure, 1e9),
+        "s11_max_db": sparams.s11_max_db(net, *BAND),
+        "s11_precal_max_db": sparams.s11_max_db(reset_net, *BAND),
+        "power_mw": found["power_mw"],
+        "rin_1g_ohm": sparams.input_resistance(net, 1e9),
+        "s21_1g_db": wrdata.db20(sparams.at(net, 1, 0, 1e9)),
+        "replica_margin_mv": found["replica_margin_mv"],
+        "live_cal_mv": found["live_cal_mv"],
+        "live_small_signal_mv": live_mv,
+        **margins,
+        "sat_min_mv": min(margins.values()),
+    }
+    bench.report(values)
+    difference = abs(found["live_cal_mv"] - live_mv)
+    if difference > LIVE_AGREEMENT_MV:
+        sys.exit(f"lna: the replica source differs by {difference:.2f} mV between the two runs, so they are not one circuit")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, wrdata.TableError, ValueError) as error:
+        sys.exit(f"lna: {error}")

@@ -1,0 +1,111 @@
+"""Decks of the command benches: signoff's header and cells, the top level, the board and ngspice runs."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
+                    r"unable to open|could not find|undefined parameter|too (few|many) parameters", re.I | re.M)
+PORTS = "rf_in rf_out vdda vccd 0 clk rst_n en cal_start cal_done code0 code1 code2 code3 code4"
+BOARD = """* board at each port: 50 ohm, 100 pF DC block, 100 fF pad
+cblock_in port_in rf_in 100p
+cpad_in rf_in 0 100f
+cpad_out rf_out 0 100f
+cblock_out rf_out port_out 100p
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Setting:
+    """What signoff tells a command bench through its environment."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+                   if not environ.get(name)]
+        if missing:
+            raise BenchError(f"run this bench through signoff: {' '.join(missing)} not set")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.corner = environ.get("SIGNOFF_CORNER", "")
+        self.seed = environ.get("SIGNOFF_SEED", "")
+
+
+def kit_cells():
+    return Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
+
+def logic_model(setting):
+    """The compiled cal_sar, linked into the run folder under a lower-case name (ngspice lowers sim_args)."""
+    built = ROOT / "build/rtl/cal_sar.vvp"
+    if not built.is_file():
+        raise BenchError(f"{built} is missing: run make rtl")
+    link = setting.folder / "cal_sar.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(built)
+    text = (ROOT / "rtl/cal_sar_cosim.spice").read_text()
+    return text.replace('"$ROOT/build/rtl/cal_sar.vvp"', '"./cal_sar.vvp"')
+
+
+def netlist(setting, logic):
+    """Header, cells, kit cells, top level and the logic's view: the same text, in the same order, for every run."""
+    return "\n".join([
+        f'.include "{setting.header}"',
+        f'.include "{setting.netlist}"',
+        f'.include "{kit_cells()}"',
+        f'.include "{ROOT / "ip/tabard_lna.spice"}"',
+        logic,
+        f"xdut {PORTS} tabard_lna",
+    ])
+
+
+def sources(logic_inputs):
+    """Supplies, the clock through a kit buffer from its own driver supply, the logic inputs and the board."""
+    return f"""vdda vdda 0 {{vdd}}
+vccd vccd 0 {{vdd}}
+vdriver driver 0 {{vdd}}
+vclock clock_source 0 pulse(0 {{vdd}} 20n 1n 1n 24n 50n)
+xclock clock_source 0 0 driver driver clk sky130_fd_sc_hd__buf_2
+{logic_inputs}
+{BOARD}"""
+
+
+def run(setting, name, text):
+    """Run one deck in the bench's folder; return its log. Any ngspice error raises."""
+    deck = setting.folder / f"{name}.sp"
+    deck.write_text(f"* tabard-lna {name} at {setting.corner or 'no corner'}\n{text}\n.end\n")
+    log = setting.folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    output = log.read_text(errors="replace")
+    found = ERRORS.search(output)
+    if done.returncode or found:
+        raise BenchError(f"ngspice {name}: {found[0].strip() if found else f'exit code {done.returncode}'}; see {log}")
+    return output
+
+
+def measures(log):
+    """{name: value} of the '.meas' and print lines 'name = number' in a log."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", log):
+        found[name.lower()] = float(value)
+    return found
+
+
+def source_dtemp(setting):
+    """dtemp that puts a resistor at 290 K whatever the corner's temperature."""
+    return 16.85 - setting.temp
+
+
+def report(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,69 @@
+"""Tone amplitude, gain and settling time from a transient."""
+
+import numpy as np
+
+
+def tone_amplitude(time, value, frequency, starts, periods=1):
+    """Amplitude of the tone in windows of whole periods from each start, by a least-squares fit of sine, cosine and offset."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    span = periods / frequency
+    amplitudes = []
+    for start in starts:
+        inside = (time >= start) & (time <= start + span)
+        if np.count_nonzero(inside) < 8:
+            raise ValueError(f"too few samples in the window from {start:g} s")
+        phase = 2 * np.pi * frequency * time[inside]
+        basis = np.column_stack((np.sin(phase), np.cos(phase), np.ones_like(phase)))
+        (sine, cosine, _), *_ = np.linalg.lstsq(basis, value[inside], rcond=None)
+        amplitudes.append(np.hypot(sine, cosine))
+    return np.array(amplitudes)
+
+
+def gain_db(time, source, output, frequency, starts, periods=1):
+    """Transducer gain into the load: twice the output over the open-circuit source, in dB."""
+    source_amplitude = tone_amplitude(time, source, frequency, starts, periods)
+    if np.any(source_amplitude <= 0):
+        raise ValueError("the source tone is absent in a window")
+    return 20 * np.log10(2 * tone_amplitude(time, output, frequency, starts, periods) / source_amplitude)
+
+
+def settle_time(starts, gain, enable_time, tolerance_db=1.0, final_windows=20):
+    """(final gain, time from enable until the gain stays within tolerance of its final value).
+
+    The final value is the mean of the last windows; the settling time ends at the start of the first window
+    after the last one outside the tolerance.
+    """
+    starts, gain = np.asarray(starts, float), np.asarray(gain, float)
+    if len(gain) <= final_windows or np.any(np.diff(starts) <= 0):
+        raise ValueError("too few windows, or windows out of order")
+    final = float(np.mean(gain[-final_windows:]))
+    outside = np.nonzero(np.abs(gain - final) > tolerance_db)[0]
+    if len(outside) == 0:
+        return final, max(0.0, starts[0] - enable_time)
+    last = outside[-1]
+    if last >= len(gain) - final_windows:
+        raise ValueError("the gain is still moving in the final windows")
+    return final, starts[last + 1] - enable_time
+
+
+def settle_of(time, value, event, fraction=0.05, final_span=20e-9, end=None):
+    """(final value, time from the event until value stays within fraction of its final value).
+
+    The final value is the mean over final_span before end (default: the last sample).
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    end = time[-1] if end is None else end
+    if np.any(np.diff(time) <= 0) or not time[0] <= event < end - final_span:
+        raise ValueError("samples out of order, or the event is not inside the record")
+    tail = (time >= end - final_span) & (time <= end)
+    final = float(np.mean(value[tail]))
+    if final == 0:
+        raise ValueError("the final value is zero, so no relative band can be drawn")
+    after = (time >= event) & (time <= end)
+    outside = np.nonzero(after & (np.abs(value - final) > fraction * abs(final)))[0]
+    if len(outside) == 0:
+        return final, 0.0
+    last = outside[-1]
+    if time[last] >= end - final_span:
+        raise ValueError("the value is still outside its band at the end of the record")
+    return final, float(time[last + 1] - event)
