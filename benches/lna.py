@@ -75,7 +75,6 @@ wrdata calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) 
 
 def small_signal(setting, net, bits):
     codes = " ".join(f"held_code{index}={bit}" for index, bit in enumerate(bits))
-    reset_code = " ".join(f"held_code{index}={int(index == 4)}" for index in range(5))
     margins = " ".join(f"{device(path, 'vds')} {device(path, 'vdsat')}" for path in (*CORE_DEVICES.values(), REPLICA_DEVICE))
     printed = "\n".join(f"print {device(path, 'vds')} - {device(path, 'vdsat')}" for path in CORE_DEVICES.values())
     deck = f"""{net}
@@ -93,15 +92,13 @@ op
 let live = v(xdut.live)
 print live
 {printed}
-alterparam held_replica=0
-reset
+{bench.hold(setting.vdd, replica=0)}
 sp dec 50 10meg 10g
 wrdata sparameters.txt s_1_1 s_1_2 s_2_1 s_2_2
 noise v(port_out) vport1 dec 50 100meg 4g
 setplot noise1
 wrdata noise.txt inoise_spectrum
-alterparam {reset_code}
-reset
+{bench.hold(setting.vdd, code=0b10000)}
 sp dec 50 10meg 10g
 wrdata sparameters_reset_code.txt s_1_1 s_1_2 s_2_1 s_2_2
 .endc"""

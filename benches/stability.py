@@ -17,8 +17,7 @@ def main():
     held = (bench.ROOT / "rtl/cal_sar_held.spice").read_text()
     sweeps = []
     for code in CODES:
-        bits = " ".join(f"held_code{index}={(code >> index) & 1}" for index in range(5))
-        sweeps.append(f"alterparam {bits}\nreset\nsp dec 50 10meg 10g\nwrdata code{code}.txt s_1_1 s_1_2 s_2_1 s_2_2")
+        sweeps.append(f"{bench.hold(setting.vdd, code=code)}\nsp dec 50 10meg 10g\nwrdata code{code}.txt s_1_1 s_1_2 s_2_1 s_2_2")
     deck = f"""{bench.netlist(setting, held)}
 .param held_code0=0 held_code1=0 held_code2=0 held_code3=0 held_code4=1 held_replica=0
 {bench.sources('''vreset rst_n 0 {vdd}

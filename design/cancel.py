@@ -2,9 +2,10 @@
 """Noise-cancelling sizing of lna_core from the gm/ID tables.
 
 Finger counts follow from gm/ID targets at the nominal currents, R_cg from
-the pole and the headroom at y, and R_cs from the cancelling condition, solved
-on the low-frequency small-signal network of the core. The M_sink count is
-searched for the best ratio of gain to noise factor.
+the headroom at y at the top of the calibration range, R_deg from the headroom
+of M_src there, and R_cs from the cancelling condition, solved on the
+low-frequency small-signal network of the core. The M_sink count is swept
+against gain and noise factor.
 """
 
 import argparse
@@ -21,28 +22,40 @@ SLOW_RES = 1.175        # res_high_po at slow_hot against tt
 
 # currents at the calibrated code, A
 I_CG = 2.0e-3
-I_CS = 5.0e-3
-I_COMB = 4.5e-3
+I_CS = 6.0e-3
+I_COMB = 3.5e-3
+# top of the calibration range
+CAL_TOP = 1.35
 
 V_X = 0.6
 # R_cg C_y limit: at 40 ps the tt S21 falls to about 10 dB, so the pole is
 # allowed up to 2 GHz and the roll-off is taken in the band instead
 Y_POLE = 80e-12
-CG_HEADROOM = 0.3       # least M_cg V_DS at slow_hot
+# least M_cg V_DS at slow_hot and the top code; x falls about 40 mV there
+# because vb_cg is held
+CG_HEADROOM = 0.2
+X_DROP = 0.04
 
-# M_src is fixed by the calibration mirrors: 40 fingers of 1.6/0.5
-SRC_GDS = 0.28e-3
-SRC_GM = 9.7e-3
+# M_src is fixed by the calibration mirrors: 40 fingers of 1.6/0.5, over R_deg
+SRC_GM = 9.6e-3
+SRC_GMB = 2.0e-3
+SRC_GDS_OWN = 0.39e-3
+# M_src V_dsat at slow_hot and the top code, from the kit's cards
+SRC_VDSAT_TOP = 0.40
+R_DEG_UNIT = 450.0
+R_DEG_UNITS = 10
+
 
 # gm/ID targets, 1/V; M_cg is held below the size that gives 45 ohm at 2.0 mA
 # because its source capacitance counts against C_x
 GMID_CG = 13.0
-GMID_CS = 11.0
-GMID_SF = 8.6
-SINK_FINGERS = range(16, 41, 2)
+GMID_CS = 11.7
+GMID_SF = 8.7
+SINK = 24
+SINK_FINGERS = range(16, 33, 2)
 
 # coupling networks: capacitor, gate-side bias resistor
-C_CS, R_B1 = 6.0e-12, 2.08e3
+C_CS, R_B1 = 10.0e-12, 1.4e3
 C_SF, R_B3 = 1.0e-12, 12.5e3
 C_SK, R_B2 = 1.5e-12, 8.33e3
 
@@ -53,6 +66,8 @@ C_DRAIN_W = 0.55e-15
 # res_high_po of 5.73 um width at tt: R = UNIT_HEAD + UNIT_SLOPE * l
 UNIT_HEAD = 73.0
 UNIT_SLOPE = 56.6
+# R_cg and R_cs share one array unit
+ARRAY_UNIT = 540.0
 
 # excess channel noise of the kit's cards at these biases, fitted to .noise
 GAMMA = 1.6
@@ -89,6 +104,16 @@ def device(table, current, fingers, vsb=0.0):
                 vdsat=point["vdsat"], gm_id=point["gm_id"], ft=point["ft_ghz"])
 
 
+R_DEG = R_DEG_UNIT / R_DEG_UNITS
+SRC_GDS = SRC_GDS_OWN / (1 + (SRC_GM + SRC_GMB + SRC_GDS_OWN) * R_DEG)
+
+
+def source_noise():
+    """M_src drain noise over 4kT, channel and R_deg, with the degeneration."""
+    loop = 1 + SRC_GM * R_DEG
+    return GAMMA_SRC * SRC_GM / loop ** 2 + (SRC_GM * R_DEG / loop) ** 2 / R_DEG
+
+
 def input_resistance(cg, r_cg):
     conductance = cg["gm"] + cg["gmb"]
     return 1.0 / ((1 + conductance / cg["gds"]) / (1 / cg["gds"] + r_cg) + SRC_GDS)
@@ -116,7 +141,8 @@ def solve(nfet, sink_fingers, cg_fingers, cs_fingers, sf_fingers):
     sink = device(nfet, I_COMB, sink_fingers)
 
     c_y = sink["cgg"] + C_DRAIN_W * cg_fingers * FINGER_W + C_WIRE
-    r_cg = min(Y_POLE / c_y, (SLOW_SUPPLY - V_X - CG_HEADROOM) / (I_CG * SLOW_RES))
+    r_cg = min(Y_POLE / c_y,
+               (SLOW_SUPPLY - V_X + X_DROP - CG_HEADROOM) / (CAL_TOP * I_CG * SLOW_RES))
 
     a_cs = divider(C_CS, cs["cgg"])
     a_sk = divider(C_SK, sink["cgg"])
@@ -141,7 +167,7 @@ def solve(nfet, sink_fingers, cg_fingers, cs_fingers, sf_fingers):
     # output noise densities over 4kT, referred to the source's own
     source = SOURCE_R * out ** 2
     # M_src noise enters x like the source's Norton current
-    terms = {"M_src": GAMMA_SRC * SRC_GM * (SOURCE_R * out) ** 2 / source}
+    terms = {"M_src": source_noise() * (SOURCE_R * out) ** 2 / source}
     terms["M_cs"] = GAMMA * cs["gm"] * (sf["gm"] * a_sf * r_z / g_out) ** 2 / source
     terms["R_cs"] = (1 / r_cs) * (sf["gm"] * a_sf * r_z / g_out) ** 2 / source
     # R_cg noise current injected at y
@@ -179,7 +205,7 @@ def main():
     sf_fingers = fingers_for(nfet, I_COMB, GMID_SF, multiple=2)
 
     designs = [solve(nfet, n, cg_fingers, cs_fingers, sf_fingers) for n in SINK_FINGERS]
-    best = max(designs, key=lambda design: abs(design["s21"]) / 10 ** (design["nf"] / 10))
+    best = solve(nfet, SINK, cg_fingers, cs_fingers, sf_fingers)
 
     print(f"corner {args.corner}")
     print(f"{'device':8s}{'fingers':>8s}{'gm mS':>8s}{'gm/ID':>7s}{'Vdsat':>7s}{'fT GHz':>8s}{'Cgg fF':>8s}")
@@ -187,12 +213,18 @@ def main():
         part = best[name]
         print(f"M_{name:6s}{part['fingers']:8d}{part['gm'] * 1e3:8.1f}{part['gm_id']:7.1f}"
               f"{part['vdsat']:7.3f}{part['ft']:8.1f}{part['cgg'] * 1e15:8.0f}")
-    unit = math.floor(2 * best["r_cg"] / 50) * 50
-    # round R_cs up: the simulated cancelling point sits above this
-    # low-frequency solution
+    unit = ARRAY_UNIT
+    if unit / 2 > best["r_cg"]:
+        raise SystemExit(f"array unit {unit:.0f} ohm gives R_cg over the {best['r_cg']:.0f} ohm limit")
+    # fewer units than the solution asks for: the simulated noise optimum
+    # sits on the side of a larger R_cs
     cs_units = max(1, math.floor(unit / best["r_cs"]))
-    print(f"resistor array: unit {unit} ohm (res_high_po w=5.73 l={(unit - UNIT_HEAD) / UNIT_SLOPE:.1f}), "
+    print(f"resistor array: unit {unit:.0f} ohm (res_high_po w=5.73 l={(unit - UNIT_HEAD) / UNIT_SLOPE:.2f}), "
           f"R_cg 2 units {unit / 2:.0f} ohm, R_cs {cs_units} units {unit / cs_units:.0f} ohm")
+    top = CAL_TOP * I_CG * SLOW_RES
+    print(f"R_deg {R_DEG:.0f} ohm as {R_DEG_UNITS} units of {R_DEG_UNIT:.0f} ohm "
+          f"(res_high_po w=5.73 l={(R_DEG_UNIT - UNIT_HEAD) / UNIT_SLOPE:.2f}), "
+          f"x needs {SRC_VDSAT_TOP + top * R_DEG:.3f} V at slow_hot and {CAL_TOP * I_CG * 1e3:.1f} mA")
     print(f"R_cg {best['r_cg']:.0f} ohm, C_y {best['c_y'] * 1e15:.0f} fF, "
           f"R_cg C_y {best['r_cg'] * best['c_y'] * 1e12:.1f} ps")
     print(f"R_cs {best['r_cs']:.1f} ohm, alpha {best['alpha']:.3f}, "

@@ -76,9 +76,14 @@ xsoff4 dump on4 t4 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 * mirror reference and dump
 * fixed: 2 fingers of the m_src finger, so I_cg is 20 times the dac current
-xdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
+xdiode diode diode diode_source vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
+* 900 ohm, twenty times the 45 ohm under m_src, from two of its 450 ohm units
+xrdiode1 diode_source diode_mid vss sky130_fd_pr__res_high_po w=5.73 l=6.66
+xrdiode2 diode_mid vss vss sky130_fd_pr__res_high_po w=5.73 l=6.66
 * same diode, so a steered unit sees the same drain voltage on either side
-xdump dump dump vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
+xdump dump dump dump_source vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
+xrdump1 dump_source dump_mid vss sky130_fd_pr__res_high_po w=5.73 l=6.66
+xrdump2 dump_mid vss vss sky130_fd_pr__res_high_po w=5.73 l=6.66
 
 * gate filter
 * The diode and unit noise reaches m_src with a current gain of 20, so vg_src is filtered.

@@ -22,20 +22,22 @@ xgate_off sink_gate rep_en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=
 * R_ref is the top of the replica load, so the step current that moves live
 * also moves reference, with no mirror between them. Held follows reference
 * through the hold capacitor, so vdda must stay quiet from sample to compare.
-* Two 409 ohm strips give 204 ohm, which is 4 x 45 ohm corrected at tt by
-* 0.942 for the replica reading (load, secant, vds) over 0.830 for the hold
-* divider.
-* The load is 3 R_cg, not 4 R_cg, to keep the replica saturated at slow_hot up
-* to code 31 in phase B. It reads about 6% below four times the core input
-* resistance, which R_ref absorbs.
-xref_a vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=5.93 $ widest strip, head below a third of the total
-xref_b vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=5.93 $ pair halves the mismatch
-xload reference drain vss sky130_fd_pr__res_high_po w=2.85 l=3.53 $ brings the load to 750 ohm, 3 x R_cg of 250 ohm
-xreplica drain vb_cg live vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ quarter of M_cg, 6 of 24 fingers
+* Two strips of about 420 ohm give about 210 ohm. The search then balances where the core's
+* input resistance at low frequency is about 55 ohm, which centres S11 over the band with the
+* 1.1 pF that lna_core puts at x. R_ref must be rederived when lna_core or vb_cg changes.
+* The load is about 2.5 R_cg, not 4 R_cg, to keep the replica saturated at slow_hot up
+* to code 31 in phase B.
+xref_a vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=6.2 $ widest strip, head below a third of the total
+xref_b vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=6.2 $ pair halves the mismatch
+xload reference drain vss sky130_fd_pr__res_high_po w=2.85 l=3.5 $ brings the load to 750 ohm
+xreplica drain vb_cg live vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ quarter of M_cg, 10 of 40 fingers
 
 * sinks
-xsink_base live sink_gate vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.5 nf=8 ad=1.856 as=2.32 pd=15.12 ps=18.9 $ 8 M_src fingers, (1 - d) I_r
-xsink_step step_drain sink_gate vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 nf=4 ad=0.928 as=1.392 pd=7.56 ps=11.34 $ 4 M_src fingers, 2 d I_r
+xsink_base live sink_gate base_source vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.5 nf=8 ad=1.856 as=2.32 pd=15.12 ps=18.9 $ 8 M_src fingers, (1 - d) I_r
+xrbase1 base_source vss vss sky130_fd_pr__res_high_po w=5.73 l=6.66 $ two of m_src's 450 ohm degeneration units, 225 ohm
+xrbase2 base_source vss vss sky130_fd_pr__res_high_po w=5.73 l=6.66 $ two of m_src's 450 ohm degeneration units, 225 ohm
+xsink_step step_drain sink_gate step_source vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 nf=4 ad=0.928 as=1.392 pd=7.56 ps=11.34 $ 4 M_src fingers, 2 d I_r
+xrstep step_source vss vss sky130_fd_pr__res_high_po w=5.73 l=6.66 $ one degeneration unit, 450 ohm
 xstep_switch live step step_drain vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ under 30 mV drop at 270 uA, slow_hot
 
 * sampling switch

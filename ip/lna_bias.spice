@@ -45,10 +45,10 @@ xrepcg vb_cg vb_cg xlevel vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as
 xrx xlevel vss vss sky130_fd_pr__res_high_po w=2.85 l=51
 
 * common-source and cascode bias
-* 37 units, 83 uA for one finger of m_cs at 5.0 mA over 60
-xpcs vb_cas vbp vdda vdda sky130_fd_pr__pfet_01v8 w=15.4 l=0.5 nf=4 ad=2.233 as=3.349 pd=16.56 ps=24.84
-* 4.6 kohm lifts vb_cas so that m_cs sits 0.2 V above its V_dsat
-xrk vb_cas vb_cs vss sky130_fd_pr__res_high_po w=1.41 l=19
+* 32 units, 71 uA for one finger of m_cs at 6.0 mA over 84
+xpcs vb_cas vbp vdda vdda sky130_fd_pr__pfet_01v8 w=13.2 l=0.5 nf=4 ad=1.914 as=2.871 pd=14.92 ps=22.38
+* 5.4 kohm lifts vb_cas so that m_cs sits 0.2 V above its V_dsat
+xrk vb_cas vb_cs vss sky130_fd_pr__res_high_po w=1.41 l=22.3
 * the replica is the cascoded pair, so its m_cs has the core's V_DS at every corner
 xrepcas vb_cs vb_cas csdrain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrepcs csdrain vb_cs vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -78,6 +78,16 @@ xclock clock_source 0 0 driver driver clk sky130_fd_sc_hd__buf_2
 {BOARD}"""
 
 
+def hold(vdd, code=None, replica=None):
+    """.control lines that move the held logic outputs. alterparam would need the circuit parsed again."""
+    lines = []
+    if code is not None:
+        lines += [f"alter @v.xdut.xsar.vcode{bit}[dc] = {vdd * ((code >> bit) & 1)}" for bit in range(5)]
+    if replica is not None:
+        lines += [f"alter @v.xdut.xsar.{name}[dc] = {vdd * replica}" for name in ("vrep_en", "vsample")]
+    return "\n".join(lines)
+
+
 def run(setting, name, text):
     """Run one deck in the bench's folder; return its log. Any ngspice error raises."""
     deck = setting.folder / f"{name}.sp"
