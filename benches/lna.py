@@ -27,6 +27,14 @@ def device(path, quantity):
     return f"@m.xdut.{path}.{NFET}[{quantity}]"
 
 
+def edges(time, value, level, falling=False):
+    """Times at which value crosses level, rising (or falling), by linear interpolation."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[~above[index + 1]] if falling else index[above[index + 1]]
+    return time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
 def calibration(setting, net):
     replica = REPLICA_DEVICE
     deck = f"""{net}
@@ -38,12 +46,14 @@ rload port_out 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.rep_en) v(xdut.live) i(vdda) i(vccd)
+save v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.rep_en) v(xdut.sample) v(xdut.cmp_clk)
+save v(xdut.live) i(vdda) i(vccd)
 save {device(replica, 'vds')} {device(replica, 'vdsat')}
 tran 0.5n {STOP_NS}n
 let replica_margin = {device(replica, 'vds')} - {device(replica, 'vdsat')}
 let supply_power = -(i(vdda) + i(vccd)) * {setting.vdd}
-wrdata calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.rep_en) v(xdut.live) replica_margin supply_power
+wrdata calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.rep_en) v(xdut.sample)
++ v(xdut.cmp_clk) v(xdut.live) replica_margin supply_power
 .endc"""
     bench.run(setting, "calibration", deck)
     table = wrdata.read(setting.folder / "calibration.txt")
@@ -57,9 +67,13 @@ wrdata calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) 
         raise bench.BenchError(f"cal_done rose at {done_ns:.1f} ns, too late for the power window")
     end = time >= STOP_NS - 1
     bits = [int(np.mean(table[f"v(code{bit})"][end]) > half) for bit in range(5)]
-    searching = table["v(xdut.rep_en)"] > half
-    if not np.any(searching):
-        raise bench.BenchError("the replica was never enabled")
+    # phase A ends as sample falls, phase B as the comparator clock rises
+    compares = edges(time, table["v(xdut.cmp_clk)"], half)
+    tracks = edges(time, table["v(xdut.sample)"], half, falling=True)
+    ends = np.concatenate((tracks[tracks < compares[-1]], compares)) if len(compares) else tracks
+    if len(ends) != 10:
+        raise bench.BenchError(f"the search showed {len(ends)} phase ends, not 10")
+    margins = np.interp(ends - 1.0, time, table["replica_margin"])
     window = (time > POWER_WINDOW_NS[0]) & (time < POWER_WINDOW_NS[1])
     power = np.trapezoid(table["supply_power"][window], time[window]) / (time[window][-1] - time[window][0])
     before = (time > done_ns - 6) & (time < done_ns - 1)
@@ -68,7 +82,7 @@ wrdata calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) 
         "bits": bits,
         "cal_cycles": (done_ns - RESET_RELEASE_NS) / CLOCK_NS,
         "power_mw": power * 1e3,
-        "replica_margin_mv": float(np.min(table["replica_margin"][searching])) * 1e3,
+        "replica_margin_mv": float(np.min(margins)) * 1e3,
         "live_cal_mv": float(np.mean(table["v(xdut.live)"][before])) * 1e3,
     }
 

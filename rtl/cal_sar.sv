@@ -52,7 +52,7 @@ module cal_sar (
     assign busy       = state != IDLE;
     assign need_cal   = !bank_valid[select] || pending;
     assign start_edge = start_sync[1] && !start_sync[2];
-    assign commit     = state == FINAL;
+    assign commit     = state == FINAL && settle_count == 2'd1;
 
     assign code     = busy ? bank[!select] : bank[select];
     assign cal_done = !busy && bank_valid[select];
@@ -92,9 +92,10 @@ module cal_sar (
                         rep_en       <= 1'b1;
                         sample       <= 1'b1;
                     end
+                // three cycles here and a fourth in the first bit's set
                 SETTLE: begin
                     settle_count <= settle_count + 2'd1;
-                    if (settle_count == 2'd3) begin
+                    if (settle_count == 2'd2) begin
                         state     <= BITS;
                         phase     <= PH_SET;
                         bit_index <= 3'd4;
@@ -114,15 +115,23 @@ module cal_sar (
                             step_hold <= 1'b0;
                             sample    <= 1'b1;
                             bit_index <= bit_index - 3'd1;
-                            if (bit_index == 3'd0) state <= FINAL;
+                            if (bit_index == 3'd0) begin
+                                state        <= FINAL;
+                                settle_count <= '0;
+                            end
                         end
                         default: ;
                     endcase
                 end
+                // Two cycles at the final code in phase A: the comparator's input switches close at the
+                // last compare and load live, which takes longer than one cycle to recover at slow_cold.
                 FINAL: begin
-                    state  <= IDLE;
-                    rep_en <= 1'b0;
-                    sample <= 1'b0;
+                    settle_count <= settle_count + 2'd1;
+                    if (settle_count == 2'd1) begin
+                        state  <= IDLE;
+                        rep_en <= 1'b0;
+                        sample <= 1'b0;
+                    end
                 end
                 default: state <= IDLE;
             endcase
