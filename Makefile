@@ -4,10 +4,11 @@ LIBERTY := $(KIT_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SAR_PORTS := clk rst_n en cal_start cmp_out vccd vss code0 code1 code2 code3 code4 cal_done rep_en sample step cmp_clk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFF_FLAGS ?=
 
 .PHONY: all venv rtl synth gmid sizes test typical signoff pending check clean
 
-all: rtl synth
+all: rtl synth gmid
 
 venv: .venv/bin/python
 
@@ -51,7 +52,7 @@ pending:
 
 check: all
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	status=0; for config in $(CONFIGS); do signoff run $(SIGNOFF_FLAGS) $$config || status=1; done; \
 	$(MAKE) -s pending; exit $$status
 
 clean:

@@ -1,0 +1,14 @@
+Design notes
+============
+
+Each note records a failure met while building the amplifier, its cause and its fix.
+
+.. toctree::
+
+   noise_figure
+   calibration_target
+   held_code
+   replica_settling
+   bench_ground
+   wake_timestep
+   bias_headroom
