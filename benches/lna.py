@@ -79,7 +79,6 @@ wrdata calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) 
     before = (time > done_ns - 6) & (time < done_ns - 1)
     return {
         "code": sum(bit << index for index, bit in enumerate(bits)),
-        "bits": bits,
         "cal_cycles": (done_ns - RESET_RELEASE_NS) / CLOCK_NS,
         "power_mw": power * 1e3,
         "replica_margin_mv": float(np.min(margins)) * 1e3,
@@ -87,20 +86,11 @@ wrdata calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) 
     }
 
 
-def small_signal(setting, net, bits):
-    codes = " ".join(f"held_code{index}={bit}" for index, bit in enumerate(bits))
+def small_signal(setting, net, code):
     margins = " ".join(f"{device(path, 'vds')} {device(path, 'vdsat')}" for path in (*CORE_DEVICES.values(), REPLICA_DEVICE))
     printed = "\n".join(f"print {device(path, 'vds')} - {device(path, 'vdsat')}" for path in CORE_DEVICES.values())
     deck = f"""{net}
-.param {codes} held_replica=1
-{bench.sources('''vreset rst_n 0 {vdd}
-venable en 0 {vdd}
-vstart cal_start 0 0''')}
-vport1 port_in 0 dc 0 ac 1 portnum 1 z0 50
-vport2 port_out 0 dc 0 ac 0 portnum 2 z0 50
-.control
-set wr_singlescale
-set wr_vecnames
+{bench.held(code, replica=1)}
 save all {margins}
 op
 let live = v(xdut.live)
@@ -145,7 +135,7 @@ def main():
     logic = bench.logic_model(setting)
     held = (bench.ROOT / "rtl/cal_sar_held.spice").read_text()
     found = calibration(setting, bench.netlist(setting, logic))
-    live_mv, margins = small_signal(setting, bench.netlist(setting, held), found["bits"])
+    live_mv, margins = small_signal(setting, bench.netlist(setting, held), found["code"])
     net = sparams.network(setting.folder / "sparameters.txt")
     reset_net = sparams.network(setting.folder / "sparameters_reset_code.txt")
     frequency, figure = noise.read(setting.folder / "noise.txt")

@@ -78,6 +78,25 @@ xclock clock_source 0 0 driver driver clk sky130_fd_sc_hd__buf_2
 {BOARD}"""
 
 
+HELD_INPUTS = """vreset rst_n 0 {vdd}
+venable en 0 {vdd}
+vstart cal_start 0 0"""
+
+
+def held(code, replica):
+    """Deck lines of a small-signal run: the held logic's starting outputs, its inputs and the two ports."""
+    bits = " ".join(f"held_code{bit}={(code >> bit) & 1}" for bit in range(5))
+    return "\n".join([
+        f".param {bits} held_replica={replica}",
+        sources(HELD_INPUTS),
+        "vport1 port_in 0 dc 0 ac 1 portnum 1 z0 50",
+        "vport2 port_out 0 dc 0 ac 0 portnum 2 z0 50",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ])
+
+
 def hold(vdd, code=None, replica=None):
     """.control lines that move the held logic outputs. alterparam would need the circuit parsed again."""
     lines = []

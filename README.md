@@ -1,0 +1,129 @@
+# tabard-lna
+
+tabard-lna is a wideband low-noise amplifier for 0.3 to 2.5 GHz on SKY130, for the front end of a receiver that
+senses spectrum in short duty-cycled bursts. A common-gate input stage sets the 50 ohm match, and a cascoded
+common-source stage on the same input node senses the common-gate device's channel noise and cancels it at the
+output while it adds the signal. A source-follower combiner sums the two paths into 50 ohm.
+
+At power-on a calibration trims the common-gate bias current so that the input resistance follows a res_high_po
+reference. A 5-bit current DAC sets the current, a quarter-scale replica of the input device is measured at two
+currents against the reference, and a StrongARM comparator decides each bit for a successive-approximation search
+in SystemVerilog, clocked at 20 MHz. The code is kept through power-down, and the amplifier wakes into
+specification without calibrating again.
+
+## Block diagram
+
+```
+                 vdda            vdda
+                  |               |
+                 R_cg            R_cs
+                  y               z
+        vb_cg --| M_cg   vb_cas --| M_cas
+                  |               |
+ rf_in ---------- x ---C_cs---+--| M_cs
+                  |           R_b1 (vb_cs)
+      vg_src --| M_src
+                  |                    vdda
+                R_deg  z ---C_sf---+--| M_sf
+                       R_b3 (vb_sf)     +------ rf_out
+                       y ---C_sk---+--| M_sink
+                       R_b2 (vb_sink)   |
+                                       vss
+
+ lna_bias: constant-gm reference, vb_* and vbp, clamps in power-down
+ cal_dac: vbp units, code[4:0] -> vg_src (I_cg = 20 I_dac)
+ cal_replica + cal_comparator: replica of M_cg on vg_src, held against live
+ cal_sar: clock gate, search, two code banks and a select flop
+```
+
+| Block | File | Contents |
+|---|---|---|
+| lna_core | ip/lna_core.spice | input stage, cancelling stage and combiner |
+| lna_bias | ip/lna_bias.spice | constant-gm reference with start-up, core biases, power-down clamps |
+| cal_dac | ip/cal_dac.spice | 5-bit current-steering DAC and the mirror diode of vg_src with its filter |
+| cal_replica | ip/cal_replica.spice | quarter-scale replica, switched sinks, R_ref, sampling switch and hold capacitor |
+| cal_comparator | ip/cal_comparator.spice | sampled StrongARM latch with an SR latch |
+| cal_sar | rtl/cal_sar.sv | clock gate, search and code registers |
+| tabard_lna | ip/tabard_lna.spice | top level: connections and the kit buffers between logic and analog |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| rf_in | in | 50 ohm RF input, external DC block |
+| rf_out | out | 50 ohm RF output, external DC block |
+| vdda | supply | analog, 1.62 to 1.98 V |
+| vccd | supply | logic, same range, kept on in power-down |
+| vss | ground | common ground |
+| clk | in | 20 MHz calibration clock, may run in power-down |
+| rst_n | in | asynchronous reset, code to 10000 |
+| en | in | 1 runs the amplifier, 0 is power-down with the code kept |
+| cal_start | in | rising edge requests a new calibration while en is high |
+| cal_done | out | code valid |
+| code0 to code4 | out | calibrated code, code4 the most significant bit |
+
+A calibration runs whenever en is high and no valid code is held, so it follows reset whether en rises later or is
+already high. A low level of en clears a search in progress and restores the previous code, and the search starts
+again once en is high.
+
+## Results
+
+Figures from `signoff run signoff/tabard_lna.toml` on schematic netlists with estimated wire loads, at the
+corners of the specification: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 85 C, high R and C), slow_cold (ss,
+1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). No layout is extracted yet.
+
+RESULTS_TABLE
+
+Rows not met are listed with their reasons in signoff/pending, which CI prints.
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the machine, which runs the benches at every
+corner and holds each figure to the specification's limits in signoff/tabard_lna.limits.toml. Its last line is
+the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim and Icarus's ivlng, Icarus
+Verilog, Yosys with read_slang, the sky130A kit under PDK_ROOT, and Python 3 with numpy, scipy, scikit-rf, pytest
+and matplotlib (`make venv` makes .venv with them).
+
+Run the amplifier at typical and print its figures (calibration, S-parameters, noise, power, wake):
+
+    make venv typical
+
+Run the tests (what CI runs: build, unit tests, `signoff run` on every configuration, and the pending list):
+
+    make venv check
+
+`make sizes` makes the gm/ID tables in build/gmid from the kit's models and prints the sizes of lna_core from the
+cancelling condition. `signoff sim signoff/tabard_lna.toml BENCH --corner tt --samples 0` runs one bench at one
+corner while designing.
+
+## Benches
+
+| Bench | Kind | Prints |
+|---|---|---|
+| lna | command, benches/lna.py | calibration transient with cal_sar in d_cosim, then .sp and .noise at the chosen code: cal_cycles, s21_min_db, nf_max_db, nf_1g_db, s11_max_db, s11_precal_max_db, power_mw, rin_1g_ohm, replica_margin_mv and sat_*_mv |
+| wake | deck, benches/wake.sp | reset with en high, calibration, sleep from the long-sleep port levels, wake with a 1 GHz tone: gain_db, settle_ns |
+| powerdown | deck, benches/powerdown.sp | gate-level cal_sar on transistors with the clock running: current_ua, drift_ua |
+| stability | command, benches/stability.py | mu_min over all 32 codes from 10 MHz to 10 GHz |
+| startup | deck, benches/startup.sp | settle_ns of the reference current after a supply ramp and after an enable edge |
+| sleep | deck, benches/sleep.sp | port levels that a long sleep leaves, for the wake bench |
+
+The noise figure is from .noise with the port source as input; ngspice's port sources are noiseless, so the
+input-referred noise is the two-port's own and NF = 1 + v_n^2 / (4 k 290 K 50 ohm). tests/ checks this against a
+matched 6 dB pad.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| ip/ | one SPICE subcircuit a block, hand-written |
+| rtl/ | cal_sar and its views for ngspice (d_cosim wrapper, held outputs) |
+| benches/ | ngspice decks and command benches |
+| tabard/ | measurement code of the benches |
+| design/ | gm/ID table generator and the cancelling-condition solver |
+| tools/ | synthesis of cal_sar and its SPICE netlist writer |
+| tests/ | unit tests; cases/ holds inputs written here, fixtures/ inputs from elsewhere, faults/ planted faults |
+| signoff/ | configuration, locked limits and the pending list |
+| doc/ | design review and design notes |
+
+The gate-level netlist of cal_sar (build/synth/cal_sar.spice) is built by `make synth` with tools/synth_cal_sar.tcl
+and tools/netlist_spice.py and is not committed.
