@@ -23,7 +23,7 @@ SLOW_RES = 1.175        # res_high_po at slow_hot against tt
 # currents at the calibrated code, A
 I_CG = 2.0e-3
 I_CS = 6.0e-3
-I_COMB = 3.5e-3
+I_COMB = 3.6e-3
 # top of the calibration range
 CAL_TOP = 1.35
 
@@ -47,12 +47,13 @@ R_DEG_UNITS = 10
 
 
 # gm/ID targets, 1/V; M_cg is held below the size that gives 45 ohm at 2.0 mA
-# because its source capacitance counts against C_x
+# because its source capacitance counts against C_x. M_cs runs at a lower gm/ID
+# than its noise asks for, since its gate and Miller charge are half of C_x.
 GMID_CG = 13.0
-GMID_CS = 11.7
+GMID_CS = 10.2
 GMID_SF = 8.7
-SINK = 24
-SINK_FINGERS = range(16, 33, 2)
+SINK = 36
+SINK_FINGERS = range(24, 49, 4)
 
 # coupling networks: capacitor, gate-side bias resistor
 C_CS, R_B1 = 10.0e-12, 1.4e3

@@ -87,9 +87,9 @@ xrdump2 dump_mid vss vss sky130_fd_pr__res_high_po w=5.73 l=6.66
 
 * gate filter
 * The diode and unit noise reaches m_src with a current gain of 20, so vg_src is filtered.
-* 1.4 kohm and 1.6 pF give a 25 MHz corner, which still settles a full-scale step in 35 ns.
+* 1.4 kohm and 4 pF give a corner near 12 MHz, which keeps that noise out of the low band.
 xrf diode vg_src vss sky130_fd_pr__res_high_po w=1.41 l=5
-xcf vg_src vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcf vg_src vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * power-down clamp
 * minimum width, it discharges 2 pF and then holds only leakage

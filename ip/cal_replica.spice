@@ -22,13 +22,15 @@ xgate_off sink_gate rep_en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=
 * R_ref is the top of the replica load, so the step current that moves live
 * also moves reference, with no mirror between them. Held follows reference
 * through the hold capacitor, so vdda must stay quiet from sample to compare.
-* Two strips of about 420 ohm give about 210 ohm. The search then balances where the core's
-* input resistance at low frequency is about 55 ohm, which centres S11 over the band with the
-* 1.1 pF that lna_core puts at x. R_ref must be rederived when lna_core or vb_cg changes.
+* Two strips of about 450 ohm give about 225 ohm. The search then balances where the core's
+* input resistance at low frequency is about 57 ohm, which centres S11 over the band with the
+* 0.95 pF that lna_core puts at x. R_ref must be rederived when lna_core or vb_cg changes.
+* A higher code lowers the input resistance only slowly, because M_cg loses output
+* resistance as y falls, so S11 at 2.5 GHz gets worse above the balance, not better.
 * The load is about 2.5 R_cg, not 4 R_cg, to keep the replica saturated at slow_hot up
 * to code 31 in phase B.
-xref_a vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=6.2 $ widest strip, head below a third of the total
-xref_b vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=6.2 $ pair halves the mismatch
+xref_a vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=6.7 $ widest strip, head below a third of the total
+xref_b vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=6.7 $ pair halves the mismatch
 xload reference drain vss sky130_fd_pr__res_high_po w=2.85 l=3.5 $ brings the load to 750 ohm
 xreplica drain vb_cg live vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ quarter of M_cg, 10 of 40 fingers
 

@@ -45,33 +45,35 @@ xrepcg vb_cg vb_cg xlevel vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as
 xrx xlevel vss vss sky130_fd_pr__res_high_po w=2.85 l=51
 
 * common-source and cascode bias
-* 32 units, 71 uA for one finger of m_cs at 6.0 mA over 84
-xpcs vb_cas vbp vdda vdda sky130_fd_pr__pfet_01v8 w=13.2 l=0.5 nf=4 ad=1.914 as=2.871 pd=14.92 ps=22.38
-* 5.4 kohm lifts vb_cas so that m_cs sits 0.2 V above its V_dsat
-xrk vb_cas vb_cs vss sky130_fd_pr__res_high_po w=1.41 l=22.3
+* 44 units, 100 uA for one finger of m_cs at 6.0 mA over 60
+xpcs vb_cas vbp vdda vdda sky130_fd_pr__pfet_01v8 w=18.48 l=0.5 nf=4 ad=2.68 as=4.019 pd=19.64 ps=29.46
+* 3.9 kohm lifts vb_cas so that m_cs sits 0.2 V above its V_dsat
+xrk vb_cas vb_cs vss sky130_fd_pr__res_high_po w=1.41 l=15.93
 * the replica is the cascoded pair, so its m_cs has the core's V_DS at every corner
 xrepcas vb_cs vb_cas csdrain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrepcs csdrain vb_cs vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * follower bias
-* 63 units, 141 uA for one finger of m_sf at 4.5 mA over 32
+* 63 units, 141 uA for one finger of m_sf at 3.6 mA over 26
 xpsf vb_sf vbp vdda vdda sky130_fd_pr__pfet_01v8 w=27.3 l=0.5 nf=6 ad=3.959 as=5.278 pd=29.04 ps=38.72
 xrepsf vb_sf vb_sf outlevel vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 3.6 kohm puts the replica source, and so rf_out, at 0.5 V
 xro outlevel vss vss sky130_fd_pr__res_high_po w=1.41 l=14.2
 
 * sink bias
-* 67 units, 150 uA for one finger of m_sink at 4.5 mA over 30
-xpsink vb_sink vbp vdda vdda sky130_fd_pr__pfet_01v8 w=27.2 l=0.5 nf=6 ad=3.944 as=5.259 pd=28.94 ps=38.59
-* 2.4 kohm drops the replica drain to 0.5 V, the V_DS of m_sink at rf_out
-xrdsink vb_sink sinkdrain vss sky130_fd_pr__res_high_po w=1.41 l=9.2
+* 44 units, 100 uA for one finger of m_sink at 3.6 mA over 36
+xpsink vb_sink vbp vdda vdda sky130_fd_pr__pfet_01v8 w=18.13 l=0.5 nf=4 ad=2.629 as=3.944 pd=19.29 ps=28.94
+* 3.5 kohm drops the replica drain to 0.5 V, the V_DS of m_sink at rf_out
+xrdsink vb_sink sinkdrain vss sky130_fd_pr__res_high_po w=1.41 l=13.4
 xrepsink sinkdrain vb_sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * decoupling
-* 1.25 pF, and 0.5 pF on the common-source pair because that branch also charges c_cs at wake
+* 1.25 pF on the follower and cg biases
+* vb_cas has 4 pF and vb_cs 2 pF, because cascode gate noise reaches z through the
+* drain capacitance of m_cs and would add about 0.1 to F at 0.3 GHz with 0.5 pF.
 xccg vb_cg vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xccas vb_cas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xccs vb_cs vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xccas vb_cas vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+xccs vb_cs vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xcsf vb_sf vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcsink vb_sink vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 

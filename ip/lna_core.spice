@@ -29,19 +29,18 @@ xrdeg10 sdeg vss vss sky130_fd_pr__res_high_po w=5.73 l=6.66
 * c_cs 10 pF with r_b1 1.4 kohm for 15 ns; the r_b1 noise at x falls with both C and R
 xccs rf_in gcs sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 xrb1 vb_cs gcs vss sky130_fd_pr__res_high_po w=1.41 l=4.84
-* m_cs 84 fingers at gm/ID 11.7, gm 70 mS at 6.0 mA; more fingers lower its 1/f noise but load x
-xmcs d gcs vss vss sky130_fd_pr__nfet_01v8 w=336 l=0.15 nf=84 ad=48.72 as=49.88 pd=360.4 ps=368.9
-xmcas z vb_cas d vss sky130_fd_pr__nfet_01v8 w=336 l=0.15 nf=84 ad=48.72 as=49.88 pd=360.4 ps=368.9
-* r_cs 77 ohm as seven units of the R_cg array, from the cancelling condition
+* m_cs 60 fingers at gm/ID 10, gm 59 mS at 6.0 mA. It is held below the size that its 1/f noise
+* asks for, because its gate and Miller charge are about 0.4 pF of the 0.95 pF at x.
+xmcs d gcs vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=60 ad=34.8 as=35.96 pd=257.4 ps=266
+xmcas z vb_cas d vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=60 ad=34.8 as=35.96 pd=257.4 ps=266
+* r_cs 108 ohm as five units of the R_cg array, from the cancelling condition with m_sink at 36
 xrcs1 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=8.25
 xrcs2 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=8.25
 xrcs3 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=8.25
 xrcs4 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=8.25
 xrcs5 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=8.25
-xrcs6 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=8.25
-xrcs7 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=8.25
 
-* combiner at 3.5 mA
+* combiner at 3.6 mA
 * c_sf 1 pF and r_b3 12.5 kohm: 12.5 ns
 xcsf z gsf sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xrb3 vb_sf gsf vss sky130_fd_pr__res_high_po w=1.41 l=53
@@ -49,8 +48,8 @@ xmsf vdda gsf rf_out vss sky130_fd_pr__nfet_01v8 w=104 l=0.15 nf=26 ad=15.08 as=
 * c_sk 1.5 pF with r_b2 8.3 kohm: 12.5 ns
 xcsk y gsk sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xrb2 vb_sink gsk vss sky130_fd_pr__res_high_po w=1.41 l=35
-* m_sink 24 fingers: alpha = gm_sink / gm_sf near 0.87
-xmsink rf_out gsk vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
+* m_sink 36 fingers: alpha = gm_sink / gm_sf near 1.08
+xmsink rf_out gsk vss vss sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163
 
 * estimated wire loads
 cw_x rf_in vss 30f
