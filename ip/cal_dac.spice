@@ -87,9 +87,10 @@ xrdump2 dump_mid vss vss sky130_fd_pr__res_high_po w=5.73 l=6.66
 
 * gate filter
 * The diode and unit noise reaches m_src with a current gain of 20, so vg_src is filtered.
-* 1.4 kohm and 4 pF give a corner near 12 MHz, which keeps that noise out of the low band.
-xrf diode vg_src vss sky130_fd_pr__res_high_po w=1.41 l=5
-xcf vg_src vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+* 2.3 kohm and 2.5 pF give a corner near 12 MHz, which keeps that noise out of the low band. The
+* capacitor is no larger because the DAC current has to charge it at wake.
+xrf diode vg_src vss sky130_fd_pr__res_high_po w=1.41 l=8
+xcf vg_src vss sky130_fd_pr__cap_mim_m3_1 w=35.3 l=35.3
 
 * power-down clamp
 * minimum width, it discharges 2 pF and then holds only leakage

@@ -45,13 +45,14 @@ xrepcg vb_cg vb_cg xlevel vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as
 xrx xlevel vss vss sky130_fd_pr__res_high_po w=2.85 l=51
 
 * common-source and cascode bias
-* 44 units, 100 uA for one finger of m_cs at 6.0 mA over 60
-xpcs vb_cas vbp vdda vdda sky130_fd_pr__pfet_01v8 w=18.48 l=0.5 nf=4 ad=2.68 as=4.019 pd=19.64 ps=29.46
-* 3.9 kohm lifts vb_cas so that m_cs sits 0.2 V above its V_dsat
-xrk vb_cas vb_cs vss sky130_fd_pr__res_high_po w=1.41 l=15.93
+* 88 units, 200 uA for two fingers of m_cs at 6.0 mA over 60
+* Two fingers rather than one, so the branch charges the decoupling and c_cs within the wake.
+xpcs vb_cas vbp vdda vdda sky130_fd_pr__pfet_01v8 w=36.96 l=0.5 nf=8 ad=5.359 as=6.699 pd=39.28 ps=49.1
+* 1.95 kohm lifts vb_cas so that m_cs sits 0.2 V above its V_dsat
+xrk vb_cas vb_cs vss sky130_fd_pr__res_high_po w=1.41 l=7.9
 * the replica is the cascoded pair, so its m_cs has the core's V_DS at every corner
-xrepcas vb_cs vb_cas csdrain vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrepcs csdrain vb_cs vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepcas vb_cs vb_cas csdrain vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrepcs csdrain vb_cs vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * follower bias
 * 63 units, 141 uA for one finger of m_sf at 3.6 mA over 26
