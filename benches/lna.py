@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tabard import bench, noise, sparams, wrdata  # noqa: E402
+from tabard import bench, envelope, noise, sparams, wrdata  # noqa: E402
 
 BAND = (0.3e9, 2.5e9)
 CLOCK_NS = 50.0
@@ -25,14 +25,6 @@ NFET = "msky130_fd_pr__nfet_01v8"
 
 def device(path, quantity):
     return f"@m.xdut.{path}.{NFET}[{quantity}]"
-
-
-def edges(time, value, level, falling=False):
-    """Times at which value crosses level, rising (or falling), by linear interpolation."""
-    above = value > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[~above[index + 1]] if falling else index[above[index + 1]]
-    return time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
 
 
 def calibration(setting, net):
@@ -59,23 +51,23 @@ wrdata calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) 
     table = wrdata.read(setting.folder / "calibration.txt")
     time = table["time"] * 1e9
     half = setting.vdd / 2
-    done = np.nonzero(table["v(cal_done)"] > half)[0]
-    if len(done) == 0 or time[done[0]] < RESET_RELEASE_NS:
-        raise bench.BenchError("cal_done never rose after reset")
-    done_ns = float(np.interp(half, table["v(cal_done)"][done[0] - 1:done[0] + 1], time[done[0] - 1:done[0] + 1]))
+    rises = envelope.crossings(time, table["v(cal_done)"], half)
+    rises = rises[rises > RESET_RELEASE_NS]
+    if len(rises) != 1:
+        raise bench.BenchError(f"cal_done rose {len(rises)} times after reset, not once")
+    done_ns = float(rises[0])
     if done_ns > POWER_WINDOW_NS[0] - 50:
         raise bench.BenchError(f"cal_done rose at {done_ns:.1f} ns, too late for the power window")
     end = time >= STOP_NS - 1
     bits = [int(np.mean(table[f"v(code{bit})"][end]) > half) for bit in range(5)]
     # phase A ends as sample falls, phase B as the comparator clock rises
-    compares = edges(time, table["v(xdut.cmp_clk)"], half)
-    tracks = edges(time, table["v(xdut.sample)"], half, falling=True)
+    compares = envelope.crossings(time, table["v(xdut.cmp_clk)"], half)
+    tracks = envelope.crossings(time, table["v(xdut.sample)"], half, falling=True)
     ends = np.concatenate((tracks[tracks < compares[-1]], compares)) if len(compares) else tracks
     if len(ends) != 10:
         raise bench.BenchError(f"the search showed {len(ends)} phase ends, not 10")
     margins = np.interp(ends - 1.0, time, table["replica_margin"])
-    window = (time > POWER_WINDOW_NS[0]) & (time < POWER_WINDOW_NS[1])
-    power = np.trapezoid(table["supply_power"][window], time[window]) / (time[window][-1] - time[window][0])
+    power = envelope.window_mean(time, table["supply_power"], *POWER_WINDOW_NS)
     before = (time > done_ns - 6) & (time < done_ns - 1)
     return {
         "code": sum(bit << index for index, bit in enumerate(bits)),

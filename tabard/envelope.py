@@ -67,3 +67,23 @@ def settle_of(time, value, event, fraction=0.05, final_span=20e-9, end=None):
     if time[last] >= end - final_span:
         raise ValueError("the value is still outside its band at the end of the record")
     return final, float(time[last + 1] - event)
+
+
+def crossings(time, value, level, falling=False):
+    """Times at which value crosses level going up (or down), by linear interpolation."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if len(time) != len(value) or np.any(np.diff(time) <= 0):
+        raise ValueError("samples out of order, or time and value of different lengths")
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[~above[index + 1]] if falling else index[above[index + 1]]
+    return time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+
+
+def window_mean(time, value, start, stop):
+    """Time average of value from start to stop, by the trapezoidal rule on the samples inside."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2 or not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"the window {start:g} to {stop:g} is not inside the record")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))

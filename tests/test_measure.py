@@ -157,3 +157,22 @@ def test_settling_needs_a_settled_end_and_an_event_inside():
         envelope.settle_of(time, time, 10e-9)
     with pytest.raises(ValueError):
         envelope.settle_of(time, np.ones_like(time), 200e-9)
+
+
+def test_crossings_find_each_edge_of_a_clock_and_tell_rising_from_falling():
+    time = np.arange(0, 200e-9, 0.5e-9)
+    clock = np.where((time % 50e-9) < 25e-9, 1.8, 0.0)
+    rising = envelope.crossings(time, clock, 0.9)
+    falling = envelope.crossings(time, clock, 0.9, falling=True)
+    assert rising == pytest.approx([49.75e-9, 99.75e-9, 149.75e-9], abs=1e-12)
+    assert falling == pytest.approx([24.75e-9, 74.75e-9, 124.75e-9, 174.75e-9], abs=1e-12)
+    with pytest.raises(ValueError):
+        envelope.crossings(time[::-1], clock, 0.9)
+
+
+def test_window_mean_of_a_ramp_and_of_a_step():
+    time = np.linspace(0, 10, 1001)
+    assert envelope.window_mean(time, 2 * time, 2, 4) == pytest.approx(6.0)
+    assert envelope.window_mean(time, np.where(time < 5, 1.0, 3.0), 0, 10) == pytest.approx(2.0, abs=0.01)
+    with pytest.raises(ValueError):
+        envelope.window_mean(time, time, 8, 12)

@@ -12,3 +12,4 @@ Each note records a failure met while building the amplifier, its cause and its 
    bench_ground
    wake_timestep
    bias_headroom
+   wake_bias
