@@ -127,3 +127,13 @@ cases above again by hand (headroom at slow_hot, the search's sequence, the wake
      - medium
      - the comparator samples both inputs on 3 pF before its latch fires.
      - s11_mismatch (10 samples)
+   * - P5
+     - At slow_cold the replica, and so both comparator inputs, sit at 0.43 to 0.47 V, where the nfet pair of a
+       StrongARM does not conduct; the comparator gave one answer whatever the sign and the search ended at
+       code 0 or 31. A PMOS StrongARM needs an lvt pair to conduct there, and with it the latch pfets gave
+       1.4 mV of offset.
+     - high
+     - a double-tail comparator (lvt pfet preamplifier of 480 um2 a device, then a latch), sampled inputs;
+       0.54 mV offset sigma over 12 seeds and correct decisions from 0.35 to 0.85 V at every corner. The
+       specification names a StrongARM comparator, so the change stands for its owner's word.
+     - cal_range row at every corner; s11_mismatch

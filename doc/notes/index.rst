@@ -13,3 +13,4 @@ Each note records a failure met while building the amplifier, its cause and its 
    wake_timestep
    bias_headroom
    wake_bias
+   comparator_common_mode
