@@ -41,7 +41,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 typical: all
-	signoff sim signoff/tabard_lna.toml lna wake --corner tt
+	signoff sim signoff/tabard_lna.toml lna wake --corner tt --samples 0
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

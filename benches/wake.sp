@@ -37,7 +37,7 @@ rload port_out 0 50
 * A sleep of a few hundred nanoseconds cannot reach the voltages that leakage leaves at the pads after a long
 * sleep, so the bench holds both pads at them from 1.6 to 1.9 us and lets go before the wake. The levels are
 * the operating point with en low at tt, from the bench sleep (0.02 to 0.16 V over the corners).
-.param sleep_rf_in=0.112 sleep_rf_out=0.087
+.param sleep_rf_in=0.112 sleep_rf_out=0.077
 vhold_in hold_in 0 {sleep_rf_in}
 vhold_out hold_out 0 {sleep_rf_out}
 vhold_gate hold_gate 0 pwl(0 0 1600n 0 1601n 1 1900n 1 1901n 0)
