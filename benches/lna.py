@@ -99,27 +99,9 @@ sp dec 50 10meg 10g
 wrdata sparameters_reset_code.txt s_1_1 s_1_2 s_2_1 s_2_2
 .endc"""
     log = bench.run(setting, "small_signal", deck)
-    values = bench.measures(log)
-    margins = {}
-    for name, path in CORE_DEVICES.items():
-        key = f"@m.xdut.{path}.{NFET}[vds]".lower()
-        found = [value for label, value in _printed(log) if label.startswith(key)]
-        if not found:
-            raise bench.BenchError(f"no saturation margin printed for {path}")
-        margins[f"sat_{name}_mv"] = found[0] * 1e3
-    if "live" not in values:
-        raise bench.BenchError("the replica source voltage was not printed")
-    return values["live"] * 1e3, margins
-
-
-def _printed(log):
-    for line in log.splitlines():
-        label, equals, number = line.partition(" = ")
-        if equals:
-            try:
-                yield label.strip().lower(), float(number.split()[0])
-            except (ValueError, IndexError):
-                continue
+    margins = {f"sat_{name}_mv": bench.printed(log, f"{device(path, 'vds')} - {device(path, 'vdsat')}") * 1e3
+               for name, path in CORE_DEVICES.items()}
+    return bench.printed(log, "live") * 1e3, margins
 
 
 def main():

@@ -26,17 +26,15 @@ class Setting:
 
     def __init__(self, environ=None):
         environ = os.environ if environ is None else environ
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
                    if not environ.get(name)]
         if missing:
             raise BenchError(f"run this bench through signoff: {' '.join(missing)} not set")
         self.header = Path(environ["SIGNOFF_HEADER"])
         self.netlist = Path(environ["SIGNOFF_NETLIST"])
         self.folder = Path(environ["SIGNOFF_DIR"])
-        self.temp = float(environ["SIGNOFF_TEMP"])
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.corner = environ.get("SIGNOFF_CORNER", "")
-        self.seed = environ.get("SIGNOFF_SEED", "")
 
 
 def kit_cells():
@@ -122,17 +120,16 @@ def run(setting, name, text):
     return output
 
 
-def measures(log):
-    """{name: value} of the '.meas' and print lines 'name = number' in a log."""
-    found = {}
-    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", log):
-        found[name.lower()] = float(value)
-    return found
-
-
-def source_dtemp(setting):
-    """dtemp that puts a resistor at 290 K whatever the corner's temperature."""
-    return 16.85 - setting.temp
+def printed(log, label):
+    """The number of the first line 'label = number' that ngspice's print wrote in a log."""
+    for line in log.splitlines():
+        left, equals, right = line.partition(" = ")
+        if equals and left.strip().lower() == label.lower():
+            try:
+                return float(right.split()[0])
+            except (ValueError, IndexError):
+                raise BenchError(f"'{line.strip()}' holds no number") from None
+    raise BenchError(f"no line '{label} = number' in the log")
 
 
 def report(values):

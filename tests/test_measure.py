@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 import skrf
 
-from tabard import envelope, noise, sparams, wrdata
+from tabard import bench, envelope, noise, sparams, wrdata
 
 CASES = Path(__file__).parent / "cases"
 
@@ -176,3 +176,13 @@ def test_window_mean_of_a_ramp_and_of_a_step():
     assert envelope.window_mean(time, np.where(time < 5, 1.0, 3.0), 0, 10) == pytest.approx(2.0, abs=0.01)
     with pytest.raises(ValueError):
         envelope.window_mean(time, time, 8, 12)
+
+
+def test_printed_values_are_read_by_their_whole_label():
+    log = "Note: op\nlive = 6.2e-01\nlive_b = 7.0e-01\n@m.x.m[vds] - @m.x.m[vdsat] = 2.5e-01\n"
+    assert bench.printed(log, "live") == pytest.approx(0.62)
+    assert bench.printed(log, "@m.x.m[vds] - @m.x.m[vdsat]") == pytest.approx(0.25)
+    with pytest.raises(bench.BenchError):
+        bench.printed(log, "absent")
+    with pytest.raises(bench.BenchError):
+        bench.printed("live = failed\n", "live")
