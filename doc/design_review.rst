@@ -70,7 +70,9 @@ the run or test that covers it. Findings R1 to R8 are from the first review; C1 
      - high
      - the replica drain load is smaller than 4 R_cg, with R_ref corrected for it, so the replica stays
        saturated in both phases at all 32 codes at slow_hot.
-     - lna bench, replica_margin_mv at every corner
+     - lna bench, replica_margin_mv at every corner; an operating-point sweep of all 32 codes in both phases at
+       slow_hot, run once outside CI with the lna bench's small-signal netlist, gave 367 mV at least (phase B,
+       code 31)
    * - C2
      - A power-down bench that starts with the board blocks still charged measures the slow discharge of x and
        rf_out, not the lasting current, which can be higher.
