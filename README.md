@@ -7,7 +7,7 @@ output while it adds the signal. A source-follower combiner sums the two paths i
 
 At power-on a calibration trims the common-gate bias current so that the input resistance follows a res_high_po
 reference. A 5-bit current DAC sets the current, a quarter-scale replica of the input device is measured at two
-currents against the reference, and a StrongARM comparator decides each bit for a successive-approximation search
+currents against the reference, and a double-tail latched comparator decides each bit for a successive-approximation search
 in SystemVerilog, clocked at 20 MHz. The code is kept through power-down, and the amplifier wakes into
 specification without calibrating again.
 
@@ -42,7 +42,7 @@ specification without calibrating again.
 | lna_bias | ip/lna_bias.spice | constant-gm reference with start-up, core biases, power-down clamps |
 | cal_dac | ip/cal_dac.spice | 5-bit current-steering DAC and the mirror diode of vg_src with its filter |
 | cal_replica | ip/cal_replica.spice | quarter-scale replica, switched sinks, R_ref, sampling switch and hold capacitor |
-| cal_comparator | ip/cal_comparator.spice | sampled StrongARM latch with an SR latch |
+| cal_comparator | ip/cal_comparator.spice | sampled double-tail comparator (lvt pfet preamplifier and latch) with an SR latch |
 | cal_sar | rtl/cal_sar.sv | clock gate, search and code registers |
 | tabard_lna | ip/tabard_lna.spice | top level: connections and the kit buffers between logic and analog |
 
