@@ -5,6 +5,9 @@ SAR_PORTS := clk rst_n en cal_start cmp_out vccd vss code0 code1 code2 code3 cod
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIGNOFF_FLAGS ?=
+# every configuration, then the pending list; fails if any run failed
+RUN_SIGNOFF = status=0; for config in $(CONFIGS); do signoff run $(SIGNOFF_FLAGS) $$config || status=1; done; \
+	$(MAKE) -s pending; exit $$status
 
 .PHONY: all venv rtl synth gmid sizes test typical signoff pending check clean
 
@@ -31,7 +34,9 @@ build/synth/cal_sar.v: rtl/cal_sar.sv tools/synth_cal_sar.tcl
 build/synth/cal_sar.spice: build/synth/cal_sar.v tools/netlist_spice.py
 	python3 tools/netlist_spice.py $< $@ --kit $(KIT_LIB)/spice/sky130_fd_sc_hd.spice --ports "$(SAR_PORTS)"
 
-gmid:
+gmid: build/gmid/pfet_01v8_l1_tt_27c.csv
+
+build/gmid/pfet_01v8_l1_tt_27c.csv: design/gmid.py
 	$(PYTHON) design/gmid.py --out build/gmid
 
 sizes: gmid
@@ -44,7 +49,7 @@ typical: all
 	signoff sim signoff/tabard_lna.toml lna wake --corner tt --samples 0
 
 signoff: all
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(RUN_SIGNOFF)
 
 pending:
 	@echo "signoff/pending:"
@@ -52,8 +57,7 @@ pending:
 
 check: all
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $(SIGNOFF_FLAGS) $$config || status=1; done; \
-	$(MAKE) -s pending; exit $$status
+	$(RUN_SIGNOFF)
 
 clean:
 	rm -rf build
