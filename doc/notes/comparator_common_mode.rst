@@ -10,6 +10,6 @@ A pfet_01v8_lvt input pair conducts from 0.35 to 0.85 V at every corner, but as 
 offset (1.4 mV sigma, about 8 codes in a 10-sample mismatch run of the lna bench). The comparator is now a
 double-tail design: the lvt pair charges its drains through a clocked tail and hands a gain of about 11 to the
 latch, so the pair's own mismatch dominates. It decided +-0.5 mV correctly at all four corners from 0.35 to
-0.85 V within 10.1 ns, with 0.54 mV offset sigma over 12 seeds at tt. In the lna bench the search then ended at
+0.85 V within 10.1 ns, with 0.54 mV offset sigma over 12 seeds at tt. These figures are from the comparator's own scratch benches. In `signoff sim signoff/tabard_lna.toml lna` the search then ended at
 code 8 at slow_cold, and the codes of the 10 mismatch samples at tt spread with a sigma of 2.6. The row cal_range
 keeps the search inside the code range at every corner.

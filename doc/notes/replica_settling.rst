@@ -8,7 +8,7 @@ one 50 ns cycle to recover.
 
 cal_sar now keeps the replica tracking at the final code for two cycles and settles for three cycles before the
 first bit instead of four, so the calibration still takes 27 cycles. The two runs then agreed within 0.1 mV at
-every corner.
+every corner in `signoff sim signoff/tabard_lna.toml lna`.
 
 The replica's saturation margin was first taken as the least value while the replica was enabled, which caught
 the turn-on edge (-45 mV at slow_hot for a few nanoseconds). The bench now takes it 1 ns before the end of each
