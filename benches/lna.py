@@ -17,14 +17,15 @@ POWER_WINDOW_NS = (1550.0, 1750.0)
 LIVE_AGREEMENT_MV = 1.0
 
 # devices whose V_DS - V_dsat is printed
-CORE_DEVICES = {"cg": "xcore.xmcg", "src": "xcore.xmsrc", "cs": "xcore.xmcs", "cas": "xcore.xmcas",
-                "sf": "xcore.xmsf", "sink": "xcore.xmsink"}
-REPLICA_DEVICE = "xreplica.xreplica"
 NFET = "msky130_fd_pr__nfet_01v8"
+LVT = "msky130_fd_pr__nfet_01v8_lvt"
+CORE_DEVICES = {"cg": f"xcore.xmcg.{LVT}", "src": f"xcore.xmsrc.{NFET}", "cs": f"xcore.xmcs.{NFET}",
+                "cas": f"xcore.xmcas.{NFET}", "sf": f"xcore.xmsf.{NFET}", "sink": f"xcore.xmsink.{NFET}"}
+REPLICA_DEVICE = f"xreplica.xreplica.{LVT}"
 
 
 def device(path, quantity):
-    return f"@m.xdut.{path}.{NFET}[{quantity}]"
+    return f"@m.xdut.{path}[{quantity}]"
 
 
 def calibration(setting, net):

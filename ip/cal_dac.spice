@@ -7,9 +7,9 @@ xinvp en_n en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xinvn en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * base units
-* 29 units of the 2/2 pfet at 2.25 uA, the 0.65 end of the range
-xubase tbase vbp vdda vdda sky130_fd_pr__pfet_01v8 w=58 l=2 nf=29 ad=8.7 as=8.7 pd=68.7 ps=68.7
-* series switch, on while en is high; wider than the bit switches for 65 uA
+* 25 units of the 2/2 pfet at 2.25 uA, the low end of the range
+xubase tbase vbp vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=2 nf=25 ad=7.54 as=7.54 pd=59.54 ps=59.54
+* series switch, on while en is high; wider than the bit switches for 56 uA
 xsbase diode en_n tbase vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bit 0
@@ -77,13 +77,13 @@ xsoff4 dump on4 t4 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * mirror reference and dump
 * fixed: 2 fingers of the m_src finger, so I_cg is 20 times the dac current
 xdiode diode diode diode_source vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
-* 900 ohm, twenty times the 45 ohm under m_src, from two of its 450 ohm units
-xrdiode1 diode_source diode_mid vss sky130_fd_pr__res_high_po w=5.73 l=6.66
-xrdiode2 diode_mid vss vss sky130_fd_pr__res_high_po w=5.73 l=6.66
+* 2.8 kohm, twenty times R_deg, from two of its strips in series
+xrdiode1 diode_source diode_mid vss sky130_fd_pr__res_high_po w=5.73 l=23.3
+xrdiode2 diode_mid vss vss sky130_fd_pr__res_high_po w=5.73 l=23.3
 * same diode, so a steered unit sees the same drain voltage on either side
 xdump dump dump dump_source vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
-xrdump1 dump_source dump_mid vss sky130_fd_pr__res_high_po w=5.73 l=6.66
-xrdump2 dump_mid vss vss sky130_fd_pr__res_high_po w=5.73 l=6.66
+xrdump1 dump_source dump_mid vss sky130_fd_pr__res_high_po w=5.73 l=23.3
+xrdump2 dump_mid vss vss sky130_fd_pr__res_high_po w=5.73 l=23.3
 
 * gate filter
 * The diode and unit noise reaches m_src with a current gain of 20, so vg_src is filtered.

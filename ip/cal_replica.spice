@@ -22,24 +22,22 @@ xgate_off sink_gate rep_en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=
 * R_ref is the top of the replica load, so the step current that moves live
 * also moves reference, with no mirror between them. Held follows reference
 * through the hold capacitor, so vdda must stay quiet from sample to compare.
-* Two strips of about 450 ohm give about 225 ohm. The search then balances where the core's
-* input resistance at low frequency is about 57 ohm, which centres S11 over the band with the
-* 0.95 pF that lna_core puts at x. R_ref must be rederived when lna_core or vb_cg changes.
-* A higher code lowers the input resistance only slowly, because M_cg loses output
-* resistance as y falls, so S11 at 2.5 GHz gets worse above the balance, not better.
-* The load is about 2.5 R_cg, not 4 R_cg, to keep the replica saturated at slow_hot up
-* to code 31 in phase B.
-xref_a vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=6.7 $ widest strip, head below a third of the total
-xref_b vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=6.7 $ pair halves the mismatch
-xload reference drain vss sky130_fd_pr__res_high_po w=2.85 l=3.5 $ brings the load to 750 ohm
-xreplica drain vb_cg live vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 $ quarter of M_cg, 10 of 40 fingers
+* R_ref is two 490 ohm strips, 246 ohm, with 788 ohm in all above the replica. Its value sets
+* where the search balances, and it is chosen from the held-code sweep of S11 at the four corners.
+* A higher code lowers the input resistance only slowly at fast_hot, because m_cg loses output
+* resistance as y falls, so S11 at 2.5 GHz gets worse above the balance there.
+* The load is smaller than 4 R_cg to keep the replica saturated at slow_hot up to code 31 in phase B.
+xref_a vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ widest strip, head below a third of the total
+xref_b vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ pair halves the mismatch
+xload reference drain vss sky130_fd_pr__res_high_po w=2.85 l=3.5 $ brings the load to 788 ohm
+xreplica drain vb_cg live vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.25 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 $ quarter of m_cg, 9 of 36 fingers
 
 * sinks
 xsink_base live sink_gate base_source vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.5 nf=8 ad=1.856 as=2.32 pd=15.12 ps=18.9 $ 8 M_src fingers, (1 - d) I_r
-xrbase1 base_source vss vss sky130_fd_pr__res_high_po w=5.73 l=6.66 $ two of m_src's 450 ohm degeneration units, 225 ohm
-xrbase2 base_source vss vss sky130_fd_pr__res_high_po w=5.73 l=6.66 $ two of m_src's 450 ohm degeneration units, 225 ohm
+xrbase1 base_source vss vss sky130_fd_pr__res_high_po w=5.73 l=23.3 $ two R_deg strips, 700 ohm
+xrbase2 base_source vss vss sky130_fd_pr__res_high_po w=5.73 l=23.3 $ two R_deg strips, 700 ohm
 xsink_step step_drain sink_gate step_source vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 nf=4 ad=0.928 as=1.392 pd=7.56 ps=11.34 $ 4 M_src fingers, 2 d I_r
-xrstep step_source vss vss sky130_fd_pr__res_high_po w=5.73 l=6.66 $ one degeneration unit, 450 ohm
+xrstep step_source vss vss sky130_fd_pr__res_high_po w=5.73 l=23.3 $ one R_deg strip, 1.39 kohm
 xstep_switch live step step_drain vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ under 30 mV drop at 270 uA, slow_hot
 
 * sampling switch

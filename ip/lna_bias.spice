@@ -39,15 +39,15 @@ xkick kick s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 * common-gate bias
 * 45 units, 100 uA for two fingers of m_cg at 50 uA each
 xpcg vb_cg vbp vdda vdda sky130_fd_pr__pfet_01v8 w=18.2 l=0.5 nf=8 ad=2.639 as=3.299 pd=20.52 ps=25.65
-* two core fingers rather than one, to slew the vb_cg load in 30 ns
-xrepcg vb_cg vb_cg xlevel vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* 6 kohm puts the replica source, and so node x, at 0.6 V
-xrx xlevel vss vss sky130_fd_pr__res_high_po w=2.85 l=51
+* two fingers of m_cg, to slew the vb_cg load in 30 ns
+xrepcg vb_cg vb_cg xlevel vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 7.9 kohm puts the replica source, and so node x, at 0.76 V at tt (0.65 V at slow_hot, 0.91 V at fast_hot)
+xrx xlevel vss vss sky130_fd_pr__res_high_po w=2.85 l=68
 
 * common-source and cascode bias
-* 88 units, 200 uA for two fingers of m_cs at 6.0 mA over 60
+* 80 units, 180 uA for two fingers of m_cs, 6.9 mA over 76 at tt
 * Two fingers rather than one, so the branch charges the decoupling and c_cs within the wake.
-xpcs vb_cas vbp vdda vdda sky130_fd_pr__pfet_01v8 w=36.96 l=0.5 nf=8 ad=5.359 as=6.699 pd=39.28 ps=49.1
+xpcs vb_cas vbp vdda vdda sky130_fd_pr__pfet_01v8 w=33.26 l=0.5 nf=8 ad=5.359 as=6.699 pd=39.28 ps=49.1
 * 1.95 kohm lifts vb_cas so that m_cs sits 0.2 V above its V_dsat
 xrk vb_cas vb_cs vss sky130_fd_pr__res_high_po w=1.41 l=7.9
 * the replica is the cascoded pair, so its m_cs has the core's V_DS at every corner
