@@ -9,7 +9,7 @@ SIGNOFF_FLAGS ?=
 RUN_SIGNOFF = status=0; for config in $(CONFIGS); do signoff run $(SIGNOFF_FLAGS) $$config || status=1; done; \
 	$(MAKE) -s pending; exit $$status
 
-.PHONY: all venv rtl synth gmid sizes test typical signoff pending check clean
+.PHONY: all venv rtl synth gmid sizes test typical s11-sweep noise-breakdown signoff pending check clean
 
 all: rtl synth gmid
 
@@ -47,6 +47,18 @@ test: all
 
 typical: all
 	signoff sim signoff/tabard_lna.toml lna wake --corner tt --samples 0
+
+CORNERS := tt,slow_hot,slow_cold,fast_hot
+CORNER ?= tt
+
+# held-code S11 at every corner beside the calibrated code, written to doc/
+s11-sweep: all
+	signoff sim signoff/tabard_lna.toml lna s11_sweep --corner $(CORNERS) --samples 0 --out build/s11-sweep
+	$(PYTHON) tools/sweep_tables.py s11 build/s11-sweep --corners $(CORNERS) > doc/s11_sweep.rst
+
+noise-breakdown: all
+	signoff sim signoff/tabard_lna.toml noise --corner $(CORNER) --samples 0 --out build/noise-breakdown
+	$(PYTHON) tools/sweep_tables.py noise build/noise-breakdown --corners $(CORNER)
 
 signoff: all
 	$(RUN_SIGNOFF)

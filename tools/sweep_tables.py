@@ -1,0 +1,77 @@
+"""Tables of the held-code S11 sweep and of the noise breakdown, from a `signoff sim` folder."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tabard import bench  # noqa: E402
+
+CODES = range(32)
+
+
+def log(folder, name, corner):
+    path = Path(folder, "spec", name, corner, "command.log")
+    if not path.is_file():
+        raise bench.BenchError(f"{path} is missing")
+    return path.read_text()
+
+
+def s11_table(folder, corners, command):
+    sweeps = {corner: log(folder, "s11_sweep", corner) for corner in corners}
+    found = {corner: int(bench.printed(log(folder, "lna", corner), "code")) for corner in corners}
+    best = {corner: int(bench.printed(sweeps[corner], "best_code")) for corner in corners}
+    lines = ["S11 against the held code", "=========================", "",
+             f"Written by tools/sweep_tables.py from `{command}`, on schematic netlists. Each cell is the",
+             "greatest S11 over 0.3 to 2.5 GHz in dB, with the input resistance at 1 GHz in ohm. The code that the",
+             "calibration found in the same run is marked with C, and the code of least S11 with B.", "",
+             ".. list-table::", "   :header-rows: 1", "", "   * - Code"]
+    lines += [f"     - {corner}" for corner in corners]
+    for code in CODES:
+        lines.append(f"   * - {code}")
+        for corner in corners:
+            marks = ("C" if code == found[corner] else "") + ("B" if code == best[corner] else "")
+            s11 = bench.printed(sweeps[corner], f"s11_code{code}_db")
+            rin = bench.printed(sweeps[corner], f"rin_code{code}_ohm")
+            lines.append(f"     - {s11:.2f} ({rin:.1f}) {marks}".rstrip())
+    return "\n".join(lines) + "\n"
+
+
+def noise_table(folder, corner):
+    text = log(folder, "noise", corner)
+    rows = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if not equals or name == "code":
+            continue
+        device, _, point = name.rpartition("_")
+        rows.setdefault(device, {})[point] = float(value)
+    if not rows:
+        raise bench.BenchError(f"no noise figures for {corner}")
+    lines = [f"F - 1 by device at {corner}, code {int(bench.printed(text, 'code'))}", "",
+             f"{'device':24s} {'0.3 GHz':>8s} {'1 GHz':>8s} {'2.5 GHz':>8s}"]
+    for device, points in rows.items():
+        lines.append(f"{device:24s} " + " ".join(f"{points[label]:8.3f}" for label in ("0g3", "1g", "2g5")))
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("kind", choices=("s11", "noise"))
+    parser.add_argument("folder")
+    parser.add_argument("--corners", default="tt,slow_hot,slow_cold,fast_hot")
+    parser.add_argument("--command", default="make s11-sweep")
+    arguments = parser.parse_args()
+    corners = arguments.corners.split(",")
+    if arguments.kind == "s11":
+        sys.stdout.write(s11_table(arguments.folder, corners, arguments.command))
+    else:
+        sys.stdout.write(noise_table(arguments.folder, corners[0]))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, KeyError) as error:
+        sys.exit(f"sweep_tables: {error}")
