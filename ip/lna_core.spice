@@ -32,8 +32,9 @@ xrdeg10 sdeg vss vss sky130_fd_pr__res_high_po w=5.73 l=23.3
 * cascoded common-source
 * 10 pF
 xccs rf_in gcs sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-* 3.6 kohm, three times the first cut, so its noise at x is a third
-xrb1 vb_cs gcs vss sky130_fd_pr__res_high_po w=1.41 l=14.5
+* r_b1 c_cs sets the tail of the wake at slow_cold: 1.9 kohm gave 182 ns and 3.6 kohm 219 ns,
+* against about 0.05 dB more noise figure at 1.9 kohm
+xrb1 vb_cs gcs vss sky130_fd_pr__res_high_po w=1.41 l=7.2
 * 76 fingers at 6.9 mA, gm 72 mS at tt. The gate and Miller charge are half the capacitance at x,
 * so m_cs grows no further.
 xmcs d gcs vss vss sky130_fd_pr__nfet_01v8 w=304 l=0.15 nf=76 ad=44.08 as=45.24 pd=326.04 ps=334.62
