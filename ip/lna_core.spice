@@ -2,13 +2,13 @@
 .subckt lna_core rf_in rf_out vdda vss vb_cg vb_cas vb_cs vb_sf vb_sink vg_src
 
 * capacitance at rf_in, budget at 2.5 GHz (tt / fast_hot)
-* board pad 100 fF, wiring 30 fF, cs branch through c_cs 450 / 470 fF,
-* m_sink gate reflected from y 60 / 120 fF, m_cg, m_src and the rest of y 270 fF.
-* About 0.9 / 1.0 pF in all. Every 10 fF more costs about 0.07 dB of S11.
+* board pad 100 fF, wiring 30 fF, cs branch through c_cs 430 / 440 fF,
+* m_sink gate reflected from y 60 / 110 fF, m_cg, m_src and the rest of y 250 fF.
+* About 0.85 / 0.93 pF in all, at code 10. Every 10 fF more costs about 0.07 dB of S11.
 
 * common-gate input
 * lvt at l = 0.25: V_GS low enough for x at 0.75 V, and gds low enough that little of y's load reaches x
-xmcg y vb_cg rf_in vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.25 nf=36 ad=20.88 as=22.04 pd=154.44 ps=163.02
+xmcg y vb_cg rf_in vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.25 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
 * r_cg 294 ohm, two strips of the r_cs unit type
 xrcg1 vdda y vss sky130_fd_pr__res_high_po w=5.73 l=9.1
 xrcg2 vdda y vss sky130_fd_pr__res_high_po w=5.73 l=9.1
@@ -35,10 +35,10 @@ xccs rf_in gcs sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 * r_b1 c_cs sets the tail of the wake at slow_cold: 1.9 kohm gave 182 ns and 3.6 kohm 219 ns,
 * against about 0.05 dB more noise figure at 1.9 kohm
 xrb1 vb_cs gcs vss sky130_fd_pr__res_high_po w=1.41 l=7.2
-* 76 fingers at 6.9 mA, gm 72 mS at tt. The gate and Miller charge are half the capacitance at x,
+* 72 fingers at 6.5 mA, gm 68 mS at tt. The gate and Miller charge are half the capacitance at x,
 * so m_cs grows no further.
-xmcs d gcs vss vss sky130_fd_pr__nfet_01v8 w=304 l=0.15 nf=76 ad=44.08 as=45.24 pd=326.04 ps=334.62
-xmcas z vb_cas d vss sky130_fd_pr__nfet_01v8 w=304 l=0.15 nf=76 ad=44.08 as=45.24 pd=326.04 ps=334.62
+xmcs d gcs vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.15 nf=72 ad=41.76 as=42.92 pd=308.88 ps=317.46
+xmcas z vb_cas d vss sky130_fd_pr__nfet_01v8 w=288 l=0.15 nf=72 ad=41.76 as=42.92 pd=308.88 ps=317.46
 * r_cs 96 ohm in five strips, from the cancelling condition
 xrcs1 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=7.2
 xrcs2 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=7.2
