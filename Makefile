@@ -9,15 +9,15 @@ SIGNOFF_FLAGS ?=
 RUN_SIGNOFF = status=0; for config in $(CONFIGS); do signoff run $(SIGNOFF_FLAGS) $$config || status=1; done; \
 	$(MAKE) -s pending; exit $$status
 
-.PHONY: all venv rtl synth gmid sizes test typical signoff pending check clean
+.PHONY: all venv rtl synth gmid gds sizes test typical signoff pending check clean
 
-all: rtl synth gmid
+all: rtl synth gmid gds
 
 venv: .venv/bin/python
 
 .venv/bin/python:
 	python3 -m venv .venv
-	.venv/bin/pip install --quiet numpy scipy scikit-rf pytest matplotlib
+	.venv/bin/pip install --quiet numpy scipy scikit-rf pytest matplotlib gdstk
 
 rtl: build/rtl/cal_sar.vvp
 
@@ -38,6 +38,11 @@ gmid: build/gmid/pfet_01v8_l1_tt_27c.csv
 
 build/gmid/pfet_01v8_l1_tt_27c.csv: design/gmid.py
 	$(PYTHON) design/gmid.py --out build/gmid
+
+gds: build/lna_core.gds
+
+build/lna_core.gds: layout/lna_core.py
+	$(PYTHON) layout/lna_core.py --out $@
 
 sizes: gmid
 	$(PYTHON) design/cancel.py --tables build/gmid

@@ -51,13 +51,4 @@ xrb2 vb_sink gsk vss sky130_fd_pr__res_high_po w=1.41 l=35
 * m_sink 36 fingers: alpha = gm_sink / gm_sf near 1.08
 xmsink rf_out gsk vss vss sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163
 
-* estimated wire loads
-cw_x rf_in vss 30f
-cw_y y vss 20f
-cw_z z vss 20f
-cw_out rf_out vss 30f
-cw_gcs gcs vss 10f
-cw_gsf gsf vss 10f
-cw_gsk gsk vss 10f
-
 .ends lna_core
