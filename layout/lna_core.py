@@ -422,10 +422,12 @@ def build(name):
     sx0, sx1 = m_src["gate"][0] + 0.5, m_src["gate"][2] - 0.5
     straps(d, sx0, sx1, sdeg[1], landing(m_src["source"])[3], cg_count, 1.2, [landing(m_src["source"])])
 
-    # node x: one met4 spine from the middle x strap down to the top plate of c_cs
+    # node x: one narrow met4 spine from the middle x strap down to the top plate of c_cs
+    # The spine carries no bias current, and each um of its width adds about 2 fF at x.
     middle = x_straps[len(x_straps) // 2]
     hub = d.stack((middle[0], middle[1], middle[2], middle[3]), "m3", "m4")
-    d.box("m4", middle[0], c_cs["top"][3] - 1.0, middle[2], hub[3])
+    centre = (middle[0] + middle[2]) / 2
+    d.box("m4", centre - 0.3, c_cs["top"][3] - 1.0, centre + 0.3, hub[3])
     d.label("m4", "rf_in", hub)
 
     # load array: top heads to vdda, bottom heads to the y or z bus, dummies to the ring
@@ -450,10 +452,10 @@ def build(name):
     y_kinds = [heads[k][0] for k, kind in enumerate(order) if kind == "y"]
     y_left = min(h[0] for h in y_kinds) + 0.5
     d.box("m2", y_left, y_bus[0], max(max(h[2] for h in y_kinds), m_cg["gate"][2]), y_bus[1])
-    y_drop = (c_sk["top"][0] + 1.0, y_bus[0], c_sk["top"][0] + 2.0, y_bus[1])
-    d.box("m2", m_cg["gate"][2] - 1.0, y_bus[0], y_drop[2], y_bus[0] + 1.0)
-    d.stack((y_drop[0], y_bus[0], y_drop[2], y_bus[0] + 1.0), "m2", "m4")
-    d.box("m4", y_drop[0], c_sk["top"][3] - 1.0, y_drop[2], y_bus[0] + 1.0)
+    y_drop = (c_sk["top"][0] + 1.0, y_bus[0], c_sk["top"][0] + 1.6, y_bus[0] + 0.6)
+    d.box("m2", m_cg["gate"][2] - 1.0, y_bus[0], y_drop[2], y_drop[3])
+    d.stack(y_drop, "m2", "m4")
+    d.box("m4", y_drop[0], c_sk["top"][3] - 1.0, y_drop[2], y_drop[3])
 
     # z bus: met3 and met4 wide over the cs column, met4 on to the top plate of c_sf
     z_kinds = [heads[k][0] for k, kind in enumerate(order) if kind == "z"]
