@@ -9,7 +9,7 @@ SIGNOFF_FLAGS ?=
 RUN_SIGNOFF = status=0; for config in $(CONFIGS); do signoff run $(SIGNOFF_FLAGS) $$config || status=1; done; \
 	$(MAKE) -s pending; exit $$status
 
-.PHONY: all venv rtl synth gmid gds sizes test typical signoff pending check clean
+.PHONY: all venv rtl synth gmid gds layout-png sizes test typical signoff pending check clean
 
 all: rtl synth gmid gds
 
@@ -43,6 +43,9 @@ gds: build/lna_core.gds
 
 build/lna_core.gds: layout/lna_core.py
 	$(PYTHON) layout/lna_core.py --out $@
+
+layout-png: build/lna_core.gds layout/picture.py
+	MPLCONFIGDIR=build/matplotlib $(PYTHON) layout/picture.py build/lna_core.gds doc/lna_core_layout.png
 
 sizes: gmid
 	$(PYTHON) design/cancel.py --tables build/gmid
