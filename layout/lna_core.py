@@ -114,8 +114,12 @@ class Drawing:
 
 # finger row
 
-def mos_row(d, x0, y0, spec, dummies=DUMMIES):
-    """one finger row, sources at both ends; met2 buses over the diffusion, source below, drain above"""
+def mos_row(d, x0, y0, spec, dummies=DUMMIES, bus=None, reach=1.0):
+    """one finger row, sources at both ends; met2 buses over the diffusion, source below, drain above
+
+    bus is the height of each met2 bus at the ends of the strips; None splits the strips in two halves.
+    reach is the part of each strip, from its own bus, that gets met1 over the li.
+    """
     length, width, fingers = spec["length"], spec["finger_width"], spec["fingers"]
     pitch = snap(length + 0.33)
     gates = fingers + 2 * dummies
@@ -164,19 +168,23 @@ def mos_row(d, x0, y0, spec, dummies=DUMMIES):
     my1 = my0 + (mcons - 1) * 0.36 + 0.17
     strip_y0, strip_y1 = my0 - 0.06, my1 + 0.06
     middle = snap(y0 + width / 2)
-    lower = (x0 + 0.145 - 0.13, strip_y0, x1 - 0.145 + 0.13, middle - 0.07)
-    upper = (x0 + 0.145 - 0.13, middle + 0.07, x1 - 0.145 + 0.13, strip_y1)
+    low_top, high_bottom = (middle - 0.07, middle + 0.07) if bus is None else (strip_y0 + bus, strip_y1 - bus)
+    lower = (x0 + 0.145 - 0.13, strip_y0, x1 - 0.145 + 0.13, low_top)
+    upper = (x0 + 0.145 - 0.13, high_bottom, x1 - 0.145 + 0.13, strip_y1)
     for j in range(gates + 1):
         c = x0 + 0.145 + j * pitch
         for k in range(count):
             d.box("licon", c - 0.085, cy0 + k * 0.34, c + 0.085, cy0 + k * 0.34 + 0.17)
         d.box("li", c - 0.085, y0 - 0.65 if j in dummy_columns else cy0 - 0.08, c + 0.085, cy1 + 0.08)
-        for k in range(mcons):
-            d.box("mcon", c - 0.085, my0 + k * 0.36, c + 0.085, my0 + k * 0.36 + 0.17)
-        d.box("m1", c - 0.13, strip_y0, c + 0.13, strip_y1)
         source = j <= dummies or j >= dummies + fingers or (j - dummies) % 2 == 0
-        bus = lower if source else upper
-        d.cuts("via", (c - 0.13, bus[1], c + 0.13, bus[3]), 0.15, 0.32, 0.055, 0.09)
+        span = reach * (strip_y1 - strip_y0)
+        m0, m1 = (strip_y0, strip_y0 + span) if source else (strip_y1 - span, strip_y1)
+        for k in range(mcons):
+            if m0 + 0.06 - 1e-6 <= my0 + k * 0.36 and my0 + k * 0.36 + 0.17 <= m1 - 0.06 + 1e-6:
+                d.box("mcon", c - 0.085, my0 + k * 0.36, c + 0.085, my0 + k * 0.36 + 0.17)
+        d.box("m1", c - 0.13, m0, c + 0.13, m1)
+        own = lower if source else upper
+        d.cuts("via", (c - 0.13, own[1], c + 0.13, own[3]), 0.15, 0.32, 0.055, 0.09)
     d.rect("m2", lower)
     d.rect("m2", upper)
     return {"source": lower, "drain": upper, "gate": gate, "outline": outline, "x1": x1, "y1": y1}
@@ -204,21 +212,22 @@ def strap_count(current, width):
 
 # poly resistors
 
-def res_row(d, x0, y0, spec, count=None):
-    """vertical res_high_po strips; returns the met1 of each strip's bottom and top head"""
-    width, length = spec["width"], spec["length"]
-    count = spec["strips"] if count is None else count
+def res_row(d, x0, y0, spec, lengths=None):
+    """vertical res_high_po strips with their tops in line; returns the met1 of each strip's bottom and top head"""
+    width = spec["width"]
+    lengths = lengths or [spec["length"]] * spec["strips"]
     pitch = snap(width + 0.48)
-    top = y0 + length + 2 * 2.08
+    top = y0 + max(lengths) + 2 * 2.08
     slots = int((width - 0.51 - 0.19) / 0.71 + 1e-6) + 1
     heads = []
-    for k in range(count):
+    for k, length in enumerate(lengths):
         x = x0 + k * pitch
-        strip = d.box("poly", x, y0, x + width, top)
+        bottom = top - length - 2 * 2.08
+        strip = d.box("poly", x, bottom, x + width, top)
         d.rect("npc", grow(strip, 0.095))
-        d.box("polyres", x, y0 + 2.08, x + width, y0 + 2.08 + length)
+        d.box("polyres", x, bottom + 2.08, x + width, bottom + 2.08 + length)
         pair = []
-        for edge, sign in ((y0 + 2.08, -1), (y0 + 2.08 + length, 1)):
+        for edge, sign in ((bottom + 2.08, -1), (bottom + 2.08 + length, 1)):
             sx = snap(x + (width - (slots - 1) * 0.71 - 0.19) / 2)
             for s in range(slots):
                 d.box("licon", sx + s * 0.71, edge, sx + s * 0.71 + 0.19, edge + sign * 2.0)
@@ -226,7 +235,7 @@ def res_row(d, x0, y0, spec, count=None):
             d.cuts("mcon", li, 0.17, 0.36, 0.1)
             pair.append(d.rect("m1", grow(li, -0.04)))
         heads.append(pair)
-    outline = (x0, y0, x0 + (count - 1) * pitch + width, top)
+    outline = (x0, y0, x0 + (len(lengths) - 1) * pitch + width, top)
     d.rect("rpm", grow(outline, 0.2))
     d.rect("psdm", grow(outline, 0.775))
     return heads, outline
@@ -299,7 +308,7 @@ def build(name):
     cs_ring_top = column_top
     y_cas = cs_ring_top - RING - 0.3 - 1.0 - dev["m_cas"]["finger_width"]
     y_cs = y_cas - gap - dev["m_cs"]["finger_width"]
-    m_cas = mos_row(d, x_cs, y_cas, dev["m_cas"])
+    m_cas = mos_row(d, x_cs, y_cas, dev["m_cas"], reach=0.6)
     m_cs = mos_row(d, x_cs, y_cs, dev["m_cs"])
     cs_ring = ring(d, grow(union(m_cs["outline"], m_cas["outline"]), 0.3))
 
@@ -308,8 +317,8 @@ def build(name):
     cg_width = max(row_width("m_cg"), row_width("m_src"), deg["strips"] * (deg["width"] + 0.48) - 0.48 + 0.96)
     y_cg = cs_ring_top - RING - 0.3 - 1.0 - dev["m_cg"]["finger_width"]
     y_src = y_cg - gap - dev["m_src"]["finger_width"]
-    m_cg = mos_row(d, snap(x_cg), y_cg, dev["m_cg"])
-    m_src = mos_row(d, snap(x_cg), y_src, dev["m_src"])
+    m_cg = mos_row(d, snap(x_cg), y_cg, dev["m_cg"], bus=0.6, reach=0.6)
+    m_src = mos_row(d, snap(x_cg), y_src, dev["m_src"], bus=0.6, reach=0.6)
     cg_ring = ring(d, grow(union(m_cg["outline"], m_src["outline"], (x_cg, y_src, x_cg + cg_width, y_src)), 0.3))
     deg_top = cg_ring["outer"][1] - 1.5
     deg_y0 = deg_top - RING - 0.48 - (deg["length"] + 4.16)
@@ -318,13 +327,14 @@ def build(name):
 
     # resistor array of the drain loads, r_cg strips spread among r_cs strips, a dummy at each end
     rcg, rcs = dev["r_cg"], dev["r_cs"]
-    assert (rcg["width"], rcg["length"]) == (rcs["width"], rcs["length"])
+    assert rcg["width"] == rcs["width"]
     order = interleave(rcg["strips"], rcs["strips"])
+    lengths = [rcg["length"] if kind == "y" else rcs["length"] for kind in order]
     bus_y = column_top + 0.8
     y_bus = (bus_y, bus_y + CURRENT["cg"] * UM_PER_MA)
     z_bus = (y_bus[1] + 0.8, y_bus[1] + 0.8 + CURRENT["cs"] * UM_PER_MA / 2)
     array_y0 = z_bus[1] + 1.5 + RING + 0.48
-    heads, array_outline = res_row(d, x_cs - 0.4, array_y0, rcg, len(order))
+    heads, array_outline = res_row(d, x_cs - 0.4, array_y0, rcg, lengths)
     array_ring = ring(d, grow(array_outline, 0.48))
 
     # vdda band over the top heads, met3 and met4
@@ -365,7 +375,6 @@ def build(name):
     vdda_band = (vdda_band[0], vdda_band[1], right_edge, vdda_band[3])
 
     # vss band under everything, met2 and met3
-    left_edge = rb1_ring["outer"][0]
     band = (cs_ring["outer"][0], band0, right_edge, band1)
     d.stack(band, "m2", "m3")
     for r in (cs_ring, deg_ring, pair_ring):
@@ -401,10 +410,10 @@ def build(name):
     g = m_cs["gate"]
     d.stack((g[0], g[1], g[0] + 2.0, g[3]), "m1", "m3")
     d.box("m3", gcs_x, g[1], g[0] + 2.0, g[3])
-    gcs_wire = d.box("m3", gcs_x, c_cs["bottom"][3] - 0.5, gcs_x + 1.0, g[3])
+    d.box("m3", gcs_x, c_cs["bottom"][3] - 0.5, gcs_x + 0.6, g[3])
     rb1_bottom = rb1_heads[0][0]
     d.stack(rb1_bottom, "m1", "m3")
-    d.box("m3", rb1_bottom[2] - 0.5, rb1_bottom[1], gcs_x + 0.5, rb1_bottom[1] + 1.0)
+    d.box("m3", rb1_bottom[2] - 0.5, rb1_bottom[1], gcs_x + 0.6, rb1_bottom[1] + 0.6)
 
     # cg branch: y straps up, x straps between the rows, sdeg straps down
     cg_count = strap_count(CURRENT["cg"], 1.2)
@@ -428,6 +437,7 @@ def build(name):
     hub = d.stack((middle[0], middle[1], middle[2], middle[3]), "m3", "m4")
     centre = (middle[0] + middle[2]) / 2
     d.box("m4", centre - 0.3, c_cs["top"][3] - 1.0, centre + 0.3, hub[3])
+    d.box("m4", min(centre - 0.3, c_cs["top"][2] - 1.0), c_cs["top"][3] - 1.0, centre + 0.3, c_cs["top"][3] - 0.4)
     d.label("m4", "rf_in", hub)
 
     # load array: top heads to vdda, bottom heads to the y or z bus, dummies to the ring
@@ -439,12 +449,15 @@ def build(name):
                 d.box("m1", min(edge, head[0]), head[1], max(edge, head[2]), head[3])
             continue
         d.stack(top, "m1", "m3")
+        branch, count = ("cg", rcg["strips"]) if kind == "y" else ("cs", rcs["strips"])
+        half = max(0.5, CURRENT[branch] / count * UM_PER_MA / 2)
+        centre = (bottom[0] + bottom[2]) / 2
         if kind == "y":
             d.stack(bottom, "m1", "m2")
-            d.box("m2", bottom[0] + 0.5, y_bus[0], bottom[2] - 0.5, bottom[3])
+            d.box("m2", centre - half, y_bus[0], centre + half, bottom[3])
         else:
             d.stack(bottom, "m1", "m3")
-            d.box("m3", bottom[0] + 0.5, z_bus[0], bottom[2] - 0.5, bottom[3])
+            d.box("m3", centre - half, z_bus[0], centre + half, bottom[3])
     d.stack(vdda_band, "m3", "m4")
     d.label("m4", "vdda", vdda_band)
 
@@ -462,15 +475,15 @@ def build(name):
     z_rect = (min(min(h[0] for h in z_kinds), sx0) + 0.5, z_bus[0], max(h[2] for h in z_kinds) - 0.5, z_bus[1])
     d.stack(z_rect, "m3", "m4")
     z_end = c_sf["top"][0] + 1.0
-    d.box("m4", z_rect[2] - 1.0, z_bus[1] - 1.0, z_end + 1.0, z_bus[1])
-    d.box("m4", z_end, c_sf["top"][3] - 1.0, z_end + 1.0, z_bus[1])
+    d.box("m4", z_rect[2] - 1.0, z_bus[1] - 0.6, z_end + 0.6, z_bus[1])
+    d.box("m4", z_end, c_sf["top"][3] - 1.0, z_end + 0.6, z_bus[1])
 
     # combiner: rf_out joins the m_sf source and the m_sink drain
     sink_out, sf_out = landing(m_sink["drain"]), landing(m_sf["source"])
     out = [d.box("m3", sink_out[0] + 0.5, sink_out[1], sink_out[2], sink_out[3]),
            d.box("m3", sf_out[0], sf_out[1], sf_out[2] - 0.5, sf_out[3]),
            d.box("m3", m_sink["x1"] - 0.5, sf_out[1], m_sf["outline"][0] + 1.0, sink_out[3])]
-    for part, bus in ((out[0], sink_out), (out[1], sf_out)):
+    for part in out[:2]:
         d.cuts("via2", part, 0.2, 0.4, 0.09)
     d.label("m3", "rf_out", out[2])
 
