@@ -317,7 +317,8 @@ def build(name):
     cg_width = max(row_width("m_cg"), row_width("m_src"), deg["strips"] * (deg["width"] + 0.48) - 0.48 + 0.96)
     y_cg = cs_ring_top - RING - 0.3 - 1.0 - dev["m_cg"]["finger_width"]
     y_src = y_cg - gap - dev["m_src"]["finger_width"]
-    m_cg = mos_row(d, snap(x_cg), y_cg, dev["m_cg"], bus=0.6, reach=0.6)
+    # m_cg keeps full strips: its x to y wiring, across a non-inverting stage, helps the input match
+    m_cg = mos_row(d, snap(x_cg), y_cg, dev["m_cg"])
     m_src = mos_row(d, snap(x_cg), y_src, dev["m_src"], bus=0.6, reach=0.6)
     cg_ring = ring(d, grow(union(m_cg["outline"], m_src["outline"], (x_cg, y_src, x_cg + cg_width, y_src)), 0.3))
     deg_top = cg_ring["outer"][1] - 1.5
