@@ -384,7 +384,6 @@ def build(name):
         if side[1] > band1:
             d.box("m2", side[0], band1 - 0.5, side[2], side[3])
             d.box("m3", side[0], band1 - 0.5, side[2], side[3])
-    d.label("m3", "vss", band)
 
     # other rings reach vss through met2 to the nearest band or ring
     for r in (rb2_ring, rb3_ring):
@@ -402,7 +401,11 @@ def build(name):
     cs_count = strap_count(CURRENT["cs"], 1.2)
     sx0 = m_cs["gate"][0] + 2.5
     sx1 = min(m_cs["x1"], m_cas["x1"]) - 0.5
-    straps(d, sx0, sx1, band1 - 0.5, landing(m_cs["source"])[3], cs_count, 1.2, [landing(m_cs["source"])])
+    # the source of m_cs gets a strap every 2.4 um: each ohm there costs about 0.4 dB of S21
+    vss_count = max(cs_count, int((sx1 - sx0 + 1.2) / 2.4))
+    vss_straps = straps(d, sx0, sx1, band1 - 0.5, landing(m_cs["source"])[3], vss_count, 1.2,
+                        [landing(m_cs["source"])])
+    d.label("m3", "vss", vss_straps[len(vss_straps) // 2])
     straps(d, sx0, sx1, landing(m_cs["drain"])[1], landing(m_cas["source"])[3], cs_count, 1.2,
            [landing(m_cs["drain"]), landing(m_cas["source"])])
     straps(d, sx0, sx1, landing(m_cas["drain"])[1], z_bus[1], cs_count, 1.2, [landing(m_cas["drain"])])

@@ -14,3 +14,6 @@ Each note records a failure met while building the amplifier, its cause and its 
    bias_headroom
    wake_bias
    comparator_common_mode
+   layout_cut_grid
+   lna_probes
+   core_wiring

@@ -1,0 +1,13 @@
+Via enclosure lost to grid rounding
+===================================
+
+The first DRC run of the drawn core (`signoff run signoff/lna_core.toml --only drc`) gave 407 via.4a markers
+in the KLayout deck and 1,628 via.5a markers in Magic. Each source and drain strip is 0.26 um of met1 around a
+0.15 um via, so the via sits 0.055 um from either edge, which is the rule. Centring it put its edge on a
+0.0025 um half step, and rounding to the 5 nm grid left 0.05 um on one side. The same run found via3.1 and via3.2
+markers where the top heads of the load array were stacked to met4 under the vdda band, which carries its own
+via3: two via3 arrays on different offsets overlapped.
+
+layout/lna_core.py now rounds the offset of every cut array down to the grid, so an enclosure never shrinks, and
+draws each cut layer once over any area: the heads stop at met3 and the band alone carries the via3. The core has
+been clean in both decks since.
