@@ -25,8 +25,10 @@ DEVICES = {
 DUMMIES = 2
 
 # branch currents in mA, and the width of metal each mA gets in um
+# The kit's tech LEF allows 2.8 mA/um on met1 and met2, 6.8 on met3 and met4, and 0.48 mA a via2, at 90 C.
 CURRENT = {"cs": 6.0, "cg": 2.7, "sf": 3.6}
 UM_PER_MA = 1.0
+VIA2_MA = 0.48
 
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
@@ -194,8 +196,13 @@ def landing(bus):
     return (bus[0], bus[1] + 0.1, bus[2], bus[3] - 0.1)
 
 
-def straps(d, x0, x1, y0, y1, count, width, landings=()):
-    """met3 straps from y0 to y1 spread over x0..x1, with via2 down to each met2 landing"""
+def straps(d, x0, x1, y0, y1, current, landings=(), width=1.2, count=None):
+    """met3 straps from y0 to y1 spread over x0..x1, with via2 down to each met2 landing
+
+    Unless count is given, there are enough straps for the current in their metal and in their via2.
+    """
+    per_strap = min([via_count(width, rect[3] - rect[1]) for rect in landings] or [1])
+    count = count or max(2, math.ceil(current * UM_PER_MA / width - 1e-6), math.ceil(current / VIA2_MA / per_strap))
     made = []
     for sx in spread(x0, x1, width, count):
         strap = d.box("m3", sx, y0, sx + width, y1)
@@ -206,8 +213,10 @@ def straps(d, x0, x1, y0, y1, count, width, landings=()):
     return made
 
 
-def strap_count(current, width):
-    return max(2, int(current * UM_PER_MA / width + 0.999))
+def via_count(width, height):
+    def across(span):
+        return max(0, int((span - 2 * 0.09 - 0.2) / 0.4 + 1e-6) + 1)
+    return across(width) * across(height)
 
 
 # poly resistors
@@ -398,17 +407,15 @@ def build(name):
     d.box("m1", cg_ring["left"][0], deg_ring["top"][1], cg_ring["left"][2], cg_ring["bottom"][3])
 
     # cs branch: vss straps, d straps, z straps
-    cs_count = strap_count(CURRENT["cs"], 1.2)
     sx0 = m_cs["gate"][0] + 2.5
     sx1 = min(m_cs["x1"], m_cas["x1"]) - 0.5
     # the source of m_cs gets a strap every 2.4 um: each ohm there costs about 0.4 dB of S21
-    vss_count = max(cs_count, int((sx1 - sx0 + 1.2) / 2.4))
-    vss_straps = straps(d, sx0, sx1, band1 - 0.5, landing(m_cs["source"])[3], vss_count, 1.2,
-                        [landing(m_cs["source"])])
+    vss_straps = straps(d, sx0, sx1, band1 - 0.5, landing(m_cs["source"])[3], CURRENT["cs"],
+                        [landing(m_cs["source"])], count=int((sx1 - sx0 + 1.2) / 2.4))
     d.label("m3", "vss", vss_straps[len(vss_straps) // 2])
-    straps(d, sx0, sx1, landing(m_cs["drain"])[1], landing(m_cas["source"])[3], cs_count, 1.2,
+    straps(d, sx0, sx1, landing(m_cs["drain"])[1], landing(m_cas["source"])[3], CURRENT["cs"],
            [landing(m_cs["drain"]), landing(m_cas["source"])])
-    straps(d, sx0, sx1, landing(m_cas["drain"])[1], z_bus[1], cs_count, 1.2, [landing(m_cas["drain"])])
+    straps(d, sx0, sx1, landing(m_cas["drain"])[1], z_bus[1], CURRENT["cs"], [landing(m_cas["drain"])])
 
     # cs gate to the bottom plate of c_cs and to r_b1
     g = m_cs["gate"]
@@ -420,11 +427,10 @@ def build(name):
     d.box("m3", rb1_bottom[2] - 0.5, rb1_bottom[1], gcs_x + 0.6, rb1_bottom[1] + 0.6)
 
     # cg branch: y straps up, x straps between the rows, sdeg straps down
-    cg_count = strap_count(CURRENT["cg"], 1.2)
     gx0, gx1 = m_cg["gate"][0] + 0.5, m_cg["gate"][2] - 0.5
-    straps(d, gx0, gx1, landing(m_cg["drain"])[1], y_bus[1] - 0.1, cg_count, 1.2,
+    straps(d, gx0, gx1, landing(m_cg["drain"])[1], y_bus[1] - 0.1, CURRENT["cg"],
            [landing(m_cg["drain"]), (gx0 - 1.0, y_bus[0], gx1 + 1.0, y_bus[1])])
-    x_straps = straps(d, gx0, gx1, landing(m_src["drain"])[1], landing(m_cg["source"])[3], cg_count, 1.2,
+    x_straps = straps(d, gx0, gx1, landing(m_src["drain"])[1], landing(m_cg["source"])[3], CURRENT["cg"],
                       [landing(m_src["drain"]), landing(m_cg["source"])])
     for head in deg_heads:
         d.stack(head[1], "m1", "m3")
@@ -433,7 +439,7 @@ def build(name):
         d.box("m2", head[0][0], band1 - 0.5, head[0][2], head[0][3])
     sdeg = d.box("m3", deg_heads[0][1][0], deg_heads[0][1][1], deg_heads[-1][1][2], deg_heads[0][1][3])
     sx0, sx1 = m_src["gate"][0] + 0.5, m_src["gate"][2] - 0.5
-    straps(d, sx0, sx1, sdeg[1], landing(m_src["source"])[3], cg_count, 1.2, [landing(m_src["source"])])
+    straps(d, sx0, sx1, sdeg[1], landing(m_src["source"])[3], CURRENT["cg"], [landing(m_src["source"])])
 
     # node x: one narrow met4 spine from the middle x strap down to the top plate of c_cs
     # The spine carries no bias current, and each um of its width adds about 2 fF at x.
@@ -493,8 +499,7 @@ def build(name):
 
     # m_sink source to vss, m_sf drain to the vdda spine
     sink_src = landing(m_sink["source"])
-    straps(d, sink_src[0] + 0.5, sink_src[2] - 1.0, band1 - 0.5, sink_src[3], strap_count(CURRENT["sf"], 1.2),
-           1.2, [sink_src])
+    straps(d, sink_src[0] + 0.5, sink_src[2] - 1.0, band1 - 0.5, sink_src[3], CURRENT["sf"], [sink_src])
     sf_drain = landing(m_sf["drain"])
     d.box("m3", sf_drain[0] + 1.2, sf_drain[1], vdda_spine[2], sf_drain[3])
     d.cuts("via2", (sf_drain[0] + 1.2, sf_drain[1], sf_drain[2], sf_drain[3]), 0.2, 0.4, 0.09)
