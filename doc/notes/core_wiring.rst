@@ -47,3 +47,8 @@ calibrated code             9               9               17                  
 On the extracted core S11 misses its -8 dB limit at fast_hot. A copy with C_cs at 5 pF (50 um square) and R_b1
 twice as long, which keeps the time constant, gave -8.56 dB at tt and -7.70 dB at fast_hot in the same run, with
 the greatest NF 0.07 and 0.10 dB higher, so a smaller C_cs alone does not close the gap.
+
+The other benches of the amplifier ran on the extracted core at tt (`signoff sim signoff/tabard_lna.toml wake
+stability startup sleep powerdown --corner tt --samples 0 -j 2`) and met their rows: gain after the wake
+13.66 dB and settling in 99 ns, least mu 1.091 at 85 C and code 31, bias start-up in 54.6 ns, power-down current
+0.17 uA.
