@@ -15,3 +15,6 @@ Each note records a failure met while building the amplifier, its cause and its 
    wake_bias
    comparator_common_mode
    wake_gate_bias
+   layout_cut_grid
+   lna_probes
+   core_wiring
