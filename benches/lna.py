@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tabard import bench, envelope, noise, sparams, wrdata  # noqa: E402
+from tabard import bench, envelope, noise, probes, sparams, wrdata  # noqa: E402
 
 BAND = (0.3e9, 2.5e9)
 CLOCK_NS = 50.0
@@ -17,11 +17,23 @@ POWER_WINDOW_NS = (1550.0, 1750.0)
 LIVE_AGREEMENT_MV = 1.0
 
 # devices whose V_DS - V_dsat is printed
-NFET = "msky130_fd_pr__nfet_01v8"
-LVT = "msky130_fd_pr__nfet_01v8_lvt"
-CORE_DEVICES = {"cg": f"xcore.xmcg.{LVT}", "src": f"xcore.xmsrc.{NFET}", "cs": f"xcore.xmcs.{NFET}",
-                "cas": f"xcore.xmcas.{NFET}", "sf": f"xcore.xmsf.{NFET}", "sink": f"xcore.xmsink.{NFET}"}
-REPLICA_DEVICE = f"xreplica.xreplica.{LVT}"
+NFET = "sky130_fd_pr__nfet_01v8"
+LVT = "sky130_fd_pr__nfet_01v8_lvt"
+# (instance, subcircuit, drain, gate, source, model) of the devices whose V_DS - V_dsat is printed
+CORE_DEVICES = {"cg": ("xcore", "lna_core", "y", "vb_cg", "rf_in", LVT),
+                "src": ("xcore", "lna_core", "rf_in", "vg_src", "sdeg", NFET),
+                "cs": ("xcore", "lna_core", "d", "gcs", "vss", NFET),
+                "cas": ("xcore", "lna_core", "z", "vb_cas", "d", NFET),
+                "sf": ("xcore", "lna_core", "vdda", "gsf", "rf_out", NFET),
+                "sink": ("xcore", "lna_core", "rf_out", "gsk", "vss", NFET)}
+REPLICA_DEVICE = ("xreplica", "cal_replica", "drain", "vb_cg", "live", LVT)
+
+
+def probe_path(setting, where):
+    """Instance path of one finger of the device, in the netlist that signoff hands the bench."""
+    instance, subcircuit, drain, gate, source, model = where
+    name = probes.find_device(setting.netlist.read_text(), subcircuit, drain, gate, source, model)
+    return f"{instance}.{name}.m{model}"
 
 
 def device(path, quantity):
@@ -29,7 +41,7 @@ def device(path, quantity):
 
 
 def calibration(setting, net):
-    replica = REPLICA_DEVICE
+    replica = probe_path(setting, REPLICA_DEVICE)
     deck = f"""{net}
 {bench.sources(f'''vreset rst_n 0 pwl(0 0 {RESET_RELEASE_NS - 1}n 0 {RESET_RELEASE_NS}n {{vdd}})
 venable en 0 {{vdd}}
@@ -80,8 +92,9 @@ wrdata calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) 
 
 
 def small_signal(setting, net, code):
-    margins = " ".join(f"{device(path, 'vds')} {device(path, 'vdsat')}" for path in (*CORE_DEVICES.values(), REPLICA_DEVICE))
-    printed = "\n".join(f"print {device(path, 'vds')} - {device(path, 'vdsat')}" for path in CORE_DEVICES.values())
+    paths = {name: probe_path(setting, where) for name, where in CORE_DEVICES.items()}
+    margins = " ".join(f"{device(path, 'vds')} {device(path, 'vdsat')}" for path in paths.values())
+    printed = "\n".join(f"print abs({device(path, 'vds')}) - {device(path, 'vdsat')}" for path in paths.values())
     deck = f"""{net}
 {bench.held(code, replica=1)}
 save all {margins}
@@ -100,8 +113,8 @@ sp dec 50 10meg 10g
 wrdata sparameters_reset_code.txt s_1_1 s_1_2 s_2_1 s_2_2
 .endc"""
     log = bench.run(setting, "small_signal", deck)
-    margins = {f"sat_{name}_mv": bench.printed(log, f"{device(path, 'vds')} - {device(path, 'vdsat')}") * 1e3
-               for name, path in CORE_DEVICES.items()}
+    margins = {f"sat_{name}_mv": bench.printed(log, f"abs({device(path, 'vds')}) - {device(path, 'vdsat')}") * 1e3
+               for name, path in paths.items()}
     return bench.printed(log, "live") * 1e3, margins
 
 

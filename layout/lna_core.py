@@ -6,16 +6,16 @@ import gdstk
 
 # device table: a resize is an edit here
 DEVICES = {
-    "m_cg": {"model": "nfet_01v8", "fingers": 40, "finger_width": 4.0, "length": 0.15},
+    "m_cg": {"model": "nfet_01v8_lvt", "fingers": 32, "finger_width": 4.0, "length": 0.25},
     "m_src": {"model": "nfet_01v8", "fingers": 40, "finger_width": 1.6, "length": 0.5},
-    "m_cs": {"model": "nfet_01v8", "fingers": 60, "finger_width": 4.0, "length": 0.15},
-    "m_cas": {"model": "nfet_01v8", "fingers": 60, "finger_width": 4.0, "length": 0.15},
+    "m_cs": {"model": "nfet_01v8", "fingers": 72, "finger_width": 4.0, "length": 0.15},
+    "m_cas": {"model": "nfet_01v8", "fingers": 72, "finger_width": 4.0, "length": 0.15},
     "m_sf": {"model": "nfet_01v8", "fingers": 26, "finger_width": 4.0, "length": 0.15},
     "m_sink": {"model": "nfet_01v8", "fingers": 36, "finger_width": 4.0, "length": 0.15},
-    "r_cg": {"strips": 2, "width": 5.73, "length": 8.25},
-    "r_cs": {"strips": 5, "width": 5.73, "length": 8.25},
-    "r_deg": {"strips": 10, "width": 5.73, "length": 6.66},
-    "r_b1": {"strips": 1, "width": 1.41, "length": 4.84},
+    "r_cg": {"strips": 2, "width": 5.73, "length": 9.1},
+    "r_cs": {"strips": 5, "width": 5.73, "length": 7.2},
+    "r_deg": {"strips": 10, "width": 5.73, "length": 23.3},
+    "r_b1": {"strips": 1, "width": 1.41, "length": 7.2},
     "r_b2": {"strips": 1, "width": 1.41, "length": 35},
     "r_b3": {"strips": 1, "width": 1.41, "length": 53},
     "c_cs": {"width": 70.7, "length": 70.7},
@@ -26,7 +26,7 @@ DUMMIES = 2
 
 # branch currents in mA, and the width of metal each mA gets in um
 # The kit's tech LEF allows 2.8 mA/um on met1 and met2, 6.8 on met3 and met4, and 0.48 mA a via2, at 90 C.
-CURRENT = {"cs": 6.0, "cg": 2.7, "sf": 3.6}
+CURRENT = {"cs": 6.5, "cg": 3.1, "sf": 3.6}
 UM_PER_MA = 1.0
 VIA2_MA = 0.48
 
