@@ -30,7 +30,7 @@ xgate_off sink_gate rep_en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=
 xref_a vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ widest strip, head below a third of the total
 xref_b vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ pair halves the mismatch
 xload reference drain vss sky130_fd_pr__res_high_po w=2.85 l=3.5 $ brings the load to 788 ohm
-xreplica drain vb_cg live vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.25 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ quarter of m_cg, 8 of 32 fingers
+xreplica drain vb_cg live vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.25 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ quarter of m_cg, 7 of 28 fingers
 
 * sinks
 xsink_base live sink_gate base_source vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.5 nf=8 ad=1.856 as=2.32 pd=15.12 ps=18.9 $ 8 M_src fingers, (1 - d) I_r

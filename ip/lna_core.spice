@@ -8,7 +8,7 @@
 
 * common-gate input
 * lvt at l = 0.25: V_GS low enough for x at 0.75 V, and gds low enough that little of y's load reaches x
-xmcg y vb_cg rf_in vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.25 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
+xmcg y vb_cg rf_in vss sky130_fd_pr__nfet_01v8_lvt w=112 l=0.25 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7
 * r_cg 294 ohm, two strips of the r_cs unit type
 xrcg1 vdda y vss sky130_fd_pr__res_high_po w=5.73 l=9.1
 xrcg2 vdda y vss sky130_fd_pr__res_high_po w=5.73 l=9.1
@@ -31,14 +31,14 @@ xrdeg10 sdeg vss vss sky130_fd_pr__res_high_po w=5.73 l=23.3
 
 * cascoded common-source
 * 10 pF
-xccs rf_in gcs sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+xccs rf_in gcs sky130_fd_pr__cap_mim_m3_1 w=59 l=59
 * r_b1 c_cs sets the tail of the wake at slow_cold: 1.9 kohm gave 182 ns and 3.6 kohm 219 ns,
 * against about 0.05 dB more noise figure at 1.9 kohm
 xrb1 vb_cs gcs vss sky130_fd_pr__res_high_po w=1.41 l=7.2
 * 72 fingers at 6.5 mA, gm 68 mS at tt. The gate and Miller charge are half the capacitance at x,
 * so m_cs grows no further.
-xmcs d gcs vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.15 nf=72 ad=41.76 as=42.92 pd=308.88 ps=317.46
-xmcas z vb_cas d vss sky130_fd_pr__nfet_01v8 w=288 l=0.15 nf=72 ad=41.76 as=42.92 pd=308.88 ps=317.46
+xmcs d gcs vss vss sky130_fd_pr__nfet_01v8 w=256 l=0.15 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
+xmcas z vb_cas d vss sky130_fd_pr__nfet_01v8 w=256 l=0.15 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
 * r_cs 96 ohm in five strips, from the cancelling condition
 xrcs1 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=7.2
 xrcs2 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=7.2

@@ -6,10 +6,10 @@ import gdstk
 
 # device table: a resize is an edit here
 DEVICES = {
-    "m_cg": {"model": "nfet_01v8_lvt", "fingers": 32, "finger_width": 4.0, "length": 0.25},
+    "m_cg": {"model": "nfet_01v8_lvt", "fingers": 28, "finger_width": 4.0, "length": 0.25},
     "m_src": {"model": "nfet_01v8", "fingers": 40, "finger_width": 1.6, "length": 0.5},
-    "m_cs": {"model": "nfet_01v8", "fingers": 72, "finger_width": 4.0, "length": 0.15},
-    "m_cas": {"model": "nfet_01v8", "fingers": 72, "finger_width": 4.0, "length": 0.15},
+    "m_cs": {"model": "nfet_01v8", "fingers": 64, "finger_width": 4.0, "length": 0.15},
+    "m_cas": {"model": "nfet_01v8", "fingers": 64, "finger_width": 4.0, "length": 0.15},
     "m_sf": {"model": "nfet_01v8", "fingers": 26, "finger_width": 4.0, "length": 0.15},
     "m_sink": {"model": "nfet_01v8", "fingers": 36, "finger_width": 4.0, "length": 0.15},
     "r_cg": {"strips": 2, "width": 5.73, "length": 9.1},
@@ -18,7 +18,7 @@ DEVICES = {
     "r_b1": {"strips": 1, "width": 1.41, "length": 7.2},
     "r_b2": {"strips": 1, "width": 1.41, "length": 35},
     "r_b3": {"strips": 1, "width": 1.41, "length": 53},
-    "c_cs": {"width": 70.7, "length": 70.7},
+    "c_cs": {"width": 59, "length": 59},
     "c_sf": {"width": 22.4, "length": 22.4},
     "c_sk": {"width": 27.4, "length": 27.4},
 }
