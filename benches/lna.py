@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tabard import bench, envelope, noise, sparams, wrdata  # noqa: E402
+from tabard import bench, edges, envelope, noise, sparams, wrdata  # noqa: E402
 
 BAND = (0.3e9, 2.5e9)
 CLOCK_NS = 50.0
@@ -30,29 +30,31 @@ def device(path, quantity):
 def calibration(setting, net):
     replica = REPLICA_DEVICE
     deck = f"""{net}
-{bench.sources(f'''vreset rst_n 0 pwl(0 0 {RESET_RELEASE_NS - 1}n 0 {RESET_RELEASE_NS}n {{vdd}})
-venable en 0 {{vdd}}
-vstart cal_start 0 0''')}
+{bench.sources(reset=f"pwl(0 0 {RESET_RELEASE_NS - 1}n 0 {RESET_RELEASE_NS}n {{vdd}})", enable="{vdd}", start="0")}
 rsource port_in 0 50
 rload port_out 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.rep_en) v(xdut.sample) v(xdut.cmp_clk)
+save v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.rep_en) v(xdut.sample) v(xdut.cmp_clk)
 save v(xdut.live) i(vdda) i(vccd)
 save {device(replica, 'vds')} {device(replica, 'vdsat')}
 tran 0.5n {STOP_NS}n
 let replica_margin = {device(replica, 'vds')} - {device(replica, 'vdsat')}
 let supply_power = -(i(vdda) + i(vccd)) * {setting.vdd}
-wrdata calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.rep_en) v(xdut.sample)
+wrdata calibration.txt v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.rep_en) v(xdut.sample)
 + v(xdut.cmp_clk) v(xdut.live) replica_margin supply_power
 .endc"""
     bench.run(setting, "calibration", deck)
     table = wrdata.read(setting.folder / "calibration.txt")
     time = table["time"] * 1e9
     half = setting.vdd / 2
+    releases = envelope.crossings(time, table["v(rst_n)"], half)
+    if len(releases) != 1:
+        raise bench.BenchError(f"rst_n rose {len(releases)} times, not once")
+    release_ns = float(releases[0])
     rises = envelope.crossings(time, table["v(cal_done)"], half)
-    rises = rises[rises > RESET_RELEASE_NS]
+    rises = rises[rises > release_ns]
     if len(rises) != 1:
         raise bench.BenchError(f"cal_done rose {len(rises)} times after reset, not once")
     done_ns = float(rises[0])
@@ -60,20 +62,15 @@ wrdata calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) 
         raise bench.BenchError(f"cal_done rose at {done_ns:.1f} ns, too late for the power window")
     end = time >= STOP_NS - 1
     bits = [int(np.mean(table[f"v(code{bit})"][end]) > half) for bit in range(5)]
-    # phase A ends as sample falls, phase B as the comparator clock rises
-    compares = envelope.crossings(time, table["v(xdut.cmp_clk)"], half)
-    tracks = envelope.crossings(time, table["v(xdut.sample)"], half, falling=True)
-    ends = np.concatenate((tracks[tracks < compares[-1]], compares)) if len(compares) else tracks
-    if len(ends) != 10:
-        raise bench.BenchError(f"the search showed {len(ends)} phase ends, not 10")
-    margins = np.interp(ends - 1.0, time, table["replica_margin"])
+    ends = edges.phase_ends(time, table["v(xdut.sample)"], table["v(xdut.cmp_clk)"], half)
+    margin = edges.least_before(time, table["replica_margin"], ends, 1.0)
     power = envelope.window_mean(time, table["supply_power"], *POWER_WINDOW_NS)
     before = (time > done_ns - 6) & (time < done_ns - 1)
     return {
         "code": sum(bit << index for index, bit in enumerate(bits)),
-        "cal_cycles": (done_ns - RESET_RELEASE_NS) / CLOCK_NS,
+        "cal_cycles": (done_ns - release_ns) / CLOCK_NS,
         "power_mw": power * 1e3,
-        "replica_margin_mv": float(np.min(margins)) * 1e3,
+        "replica_margin_mv": margin * 1e3,
         "live_cal_mv": float(np.mean(table["v(xdut.live)"][before])) * 1e3,
     }
 

@@ -11,15 +11,18 @@
 vdda vdda 0 {vdd}
 vccd vccd 0 {vdd}
 
-* clock from its own driver supply, running through the whole sleep
+* clock and logic inputs through kit buffers from their own driver supply; the clock runs through the sleep
 vdriver driver 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 20n 1n 1n 24n 50n)
 xclock clock_source 0 0 driver driver clk sky130_fd_sc_hd__buf_2
+vreset reset_source 0 pwl(0 0 100n 0 101n {vdd})
+xreset reset_source 0 0 driver driver rst_n sky130_fd_sc_hd__buf_2
+vstart start_source 0 0
+xstart start_source 0 0 driver driver cal_start sky130_fd_sc_hd__buf_2
 
-* reset, then power-down with the reset code held
-vreset rst_n 0 pwl(0 0 100n 0 101n {vdd})
-venable en 0 0
-vstart cal_start 0 0
+* en low at the start, high for the calibration, sleep from 1.55 us
+venable enable_source 0 pwl(0 0 10n 0 11n {vdd} 1550n {vdd} 1551n 0)
+xenable enable_source 0 0 driver driver en sky130_fd_sc_hd__buf_2
 
 * board
 rsource port_in 0 50
@@ -32,17 +35,44 @@ cpad_out rf_out 0 100f
 cblock_out rf_out port_out 100p
 rload port_out 0 50
 
-* The run starts from the operating point with en low, which is the state a long sleep leaves. Starting from
-* a running state instead, the 100 pF blocks would hold the pads up for about 100 us and hide the lasting current.
+* long-sleep state of the ports
+* After the calibration the 100 pF blocks would hold the pads up for about 100 us and hide the lasting current.
+* The transient starts from the operating point with en low, which is the state a long sleep leaves, and two
+* 1 F memories behind ideal buffers keep its pad voltages (a time constant of 1000 s). The bench holds both
+* pads at them from 1.6 to 1.95 us and lets go before the current is measured.
+ecopy_in copy_in 0 rf_in 0 1
+rmemory_in copy_in memory_in 1k
+cmemory_in memory_in 0 1
+ecopy_out copy_out 0 rf_out 0 1
+rmemory_out copy_out memory_out 1k
+cmemory_out memory_out 0 1
+ehold_in hold_in 0 memory_in 0 1
+ehold_out hold_out 0 memory_out 0 1
+vhold_gate hold_gate 0 pwl(0 0 1600n 0 1601n 1 1950n 1 1951n 0)
+shold_in rf_in hold_in hold_gate 0 holdswitch
+shold_out rf_out hold_out hold_gate 0 holdswitch
+.model holdswitch sw vt=0.5 vh=0 ron=10 roff=1e13
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vdda) i(vccd) v(en) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(memory_in) v(memory_out)
+tran 0.5n 4020n
 
 * both supplies over whole clock cycles, in two halves to show that the current has stopped drifting
-.tran 1n 3020n
-.meas tran analog_first avg i(vdda) from=1020n to=2020n
-.meas tran logic_first avg i(vccd) from=1020n to=2020n
-.meas tran analog_second avg i(vdda) from=2020n to=3020n
-.meas tran logic_second avg i(vccd) from=2020n to=3020n
-.meas tran current_ua param='-1e6 * (analog_first + logic_first + analog_second + logic_second) / 2'
-.meas tran analog_ua param='-1e6 * (analog_first + analog_second) / 2'
-.meas tran logic_ua param='-1e6 * (logic_first + logic_second) / 2'
-.meas tran drift_ua param='1e6 * abs(analog_second + logic_second - analog_first - logic_first)'
+meas tran analog_first avg i(vdda) from=2020n to=3020n
+meas tran logic_first avg i(vccd) from=2020n to=3020n
+meas tran analog_second avg i(vdda) from=3020n to=4020n
+meas tran logic_second avg i(vccd) from=3020n to=4020n
+let current_ua = -1e6 * (analog_first + logic_first + analog_second + logic_second) / 2
+let analog_ua = -1e6 * (analog_first + analog_second) / 2
+let logic_ua = -1e6 * (logic_first + logic_second) / 2
+let drift_ua = 1e6 * abs(analog_second + logic_second - analog_first - logic_first)
+print current_ua analog_ua logic_ua drift_ua
+
+let sleep_rf_in_mv = v(memory_in)[0] * 1e3
+let sleep_rf_out_mv = v(memory_out)[0] * 1e3
+print sleep_rf_in_mv sleep_rf_out_mv
+wrdata powerdown.txt v(en) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4)
+.endc
 .end

@@ -11,15 +11,18 @@
 vdda vdda 0 {vdd}
 vccd vccd 0 {vdd}
 
-* clock from its own driver supply, through a kit buffer
+* clock and logic inputs through kit buffers from their own driver supply
 vdriver driver 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 20n 1n 1n 24n 50n)
 xclock clock_source 0 0 driver driver clk sky130_fd_sc_hd__buf_2
+vreset reset_source 0 pwl(0 0 100n 0 101n {vdd})
+xreset reset_source 0 0 driver driver rst_n sky130_fd_sc_hd__buf_2
+vstart start_source 0 0
+xstart start_source 0 0 driver driver cal_start sky130_fd_sc_hd__buf_2
 
-* en already high at reset; sleep at 1.55 us, wake at 2.0 us
-vreset rst_n 0 pwl(0 0 100n 0 101n {vdd})
-venable en 0 pwl(0 {vdd} 1550n {vdd} 1551n 0 2000n 0 2001n {vdd})
-vstart cal_start 0 0
+* en low at the start, high before reset ends, sleep at 1.55 us, wake at 2.0 us
+venable enable_source 0 pwl(0 0 10n 0 11n {vdd} 1550n {vdd} 1551n 0 2000n 0 2001n {vdd})
+xenable enable_source 0 0 driver driver en sky130_fd_sc_hd__buf_2
 
 * 1 GHz tone of -40 dBm available, from before the wake
 vtone tone 0 sin(0 6.3m 1g 1950n)
@@ -35,11 +38,17 @@ rload port_out 0 50
 
 * long-sleep state of the ports
 * A sleep of a few hundred nanoseconds cannot reach the voltages that leakage leaves at the pads after a long
-* sleep, so the bench holds both pads at them from 1.6 to 1.9 us and lets go before the wake. The levels are
-* the operating point with en low at tt, from the bench sleep (0.02 to 0.16 V over the corners).
-.param sleep_rf_in=0.112 sleep_rf_out=0.077
-vhold_in hold_in 0 {sleep_rf_in}
-vhold_out hold_out 0 {sleep_rf_out}
+* sleep, so the bench holds both pads at them from 1.6 to 1.9 us and lets go before the wake. The transient
+* starts from the operating point with en low, which is that state, and two 1 F memories behind ideal buffers
+* keep its pad voltages for the hold (a time constant of 1000 s).
+ecopy_in copy_in 0 rf_in 0 1
+rmemory_in copy_in memory_in 1k
+cmemory_in memory_in 0 1
+ecopy_out copy_out 0 rf_out 0 1
+rmemory_out copy_out memory_out 1k
+cmemory_out memory_out 0 1
+ehold_in hold_in 0 memory_in 0 1
+ehold_out hold_out 0 memory_out 0 1
 vhold_gate hold_gate 0 pwl(0 0 1600n 0 1601n 1 1900n 1 1901n 0)
 shold_in rf_in hold_in hold_gate 0 holdswitch
 shold_out rf_out hold_out hold_gate 0 holdswitch
@@ -48,9 +57,12 @@ shold_out rf_out hold_out hold_gate 0 holdswitch
 .control
 set wr_singlescale
 set wr_vecnames
-save v(tone) v(port_out) v(cal_done) v(en)
+save v(memory_in) v(memory_out) v(tone) v(port_out) v(cal_done) v(en)
 * the tone needs small steps, which ngspice does not take for a sine source on its own
 tran 20p 2450n 0 20p
+let sleep_rf_in_mv = v(memory_in)[0] * 1e3
+let sleep_rf_out_mv = v(memory_out)[0] * 1e3
+print sleep_rf_in_mv sleep_rf_out_mv
 wrdata wake.txt v(tone) v(port_out) v(cal_done) v(en)
 .endc
 .end

@@ -65,20 +65,23 @@ def netlist(setting, logic):
     ])
 
 
-def sources(logic_inputs):
-    """Supplies, the clock through a kit buffer from its own driver supply, the logic inputs and the board."""
+def sources(reset, enable, start):
+    """Supplies, the board, and the clock and logic inputs through kit buffers on a driver supply of their own.
+
+    reset, enable and start are the waveforms of rst_n, en and cal_start at the buffers' inputs.
+    """
     return f"""vdda vdda 0 {{vdd}}
 vccd vccd 0 {{vdd}}
 vdriver driver 0 {{vdd}}
 vclock clock_source 0 pulse(0 {{vdd}} 20n 1n 1n 24n 50n)
 xclock clock_source 0 0 driver driver clk sky130_fd_sc_hd__buf_2
-{logic_inputs}
+vreset reset_source 0 {reset}
+xreset reset_source 0 0 driver driver rst_n sky130_fd_sc_hd__buf_2
+venable enable_source 0 {enable}
+xenable enable_source 0 0 driver driver en sky130_fd_sc_hd__buf_2
+vstart start_source 0 {start}
+xstart start_source 0 0 driver driver cal_start sky130_fd_sc_hd__buf_2
 {BOARD}"""
-
-
-HELD_INPUTS = """vreset rst_n 0 {vdd}
-venable en 0 {vdd}
-vstart cal_start 0 0"""
 
 
 def held(code, replica):
@@ -86,7 +89,7 @@ def held(code, replica):
     bits = " ".join(f"held_code{bit}={(code >> bit) & 1}" for bit in range(5))
     return "\n".join([
         f".param {bits} held_replica={replica}",
-        sources(HELD_INPUTS),
+        sources(reset="{vdd}", enable="{vdd}", start="0"),
         "vport1 port_in 0 dc 0 ac 1 portnum 1 z0 50",
         "vport2 port_out 0 dc 0 ac 0 portnum 2 z0 50",
         ".control",

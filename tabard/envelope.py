@@ -3,28 +3,57 @@
 import numpy as np
 
 
-def tone_amplitude(time, value, frequency, starts, periods=1):
-    """Amplitude of the tone in windows of whole periods from each start, by a least-squares fit of sine, cosine and offset."""
+LEAST_TONE_V = 1e-3
+TONE_PURITY = 0.05
+
+
+def tone_fit(time, value, frequency, starts, periods=1):
+    """(amplitudes, residuals) of the tone in windows of whole periods from each start.
+
+    Each window is fitted by least squares with a sine, a cosine and an offset; the residual is the RMS of what
+    the fit leaves.
+    """
     time, value = np.asarray(time, float), np.asarray(value, float)
+    if len(time) != len(value) or not np.all(np.isfinite(value)) or np.any(np.diff(time) <= 0):
+        raise ValueError("samples out of order, not finite, or of a length other than the time's")
     span = periods / frequency
-    amplitudes = []
+    amplitudes, residuals = [], []
     for start in starts:
+        if start < time[0] or start + span > time[-1]:
+            raise ValueError(f"the window from {start:g} s runs outside the record")
         inside = (time >= start) & (time <= start + span)
         if np.count_nonzero(inside) < 8:
             raise ValueError(f"too few samples in the window from {start:g} s")
         phase = 2 * np.pi * frequency * time[inside]
         basis = np.column_stack((np.sin(phase), np.cos(phase), np.ones_like(phase)))
-        (sine, cosine, _), *_ = np.linalg.lstsq(basis, value[inside], rcond=None)
-        amplitudes.append(np.hypot(sine, cosine))
-    return np.array(amplitudes)
+        weights, *_ = np.linalg.lstsq(basis, value[inside], rcond=None)
+        amplitudes.append(np.hypot(weights[0], weights[1]))
+        residuals.append(np.sqrt(np.mean((value[inside] - basis @ weights) ** 2)))
+    return np.array(amplitudes), np.array(residuals)
 
 
-def gain_db(time, source, output, frequency, starts, periods=1):
-    """Transducer gain into the load: twice the output over the open-circuit source, in dB."""
-    source_amplitude = tone_amplitude(time, source, frequency, starts, periods)
-    if np.any(source_amplitude <= 0):
-        raise ValueError("the source tone is absent in a window")
-    return 20 * np.log10(2 * tone_amplitude(time, output, frequency, starts, periods) / source_amplitude)
+def tone_amplitude(time, value, frequency, starts, periods=1):
+    """Amplitude of the tone in windows of whole periods from each start."""
+    return tone_fit(time, value, frequency, starts, periods)[0]
+
+
+def gain_db(time, source, output, frequency, starts, periods=1, least=LEAST_TONE_V, purity=TONE_PURITY):
+    """Transducer gain into the load: twice the output over the open-circuit source, in dB.
+
+    The source's tone must reach least volts in every window, and what the fit leaves must stay within purity
+    times its amplitude, so that a missing, weak or garbled tone fails instead of giving a gain.
+    """
+    amplitude, residual = tone_fit(time, source, frequency, starts, periods)
+    if len(amplitude) == 0:
+        raise ValueError("no windows")
+    if np.any(amplitude < least):
+        raise ValueError(f"the source tone is below {least:g} V in a window")
+    if np.any(residual > purity * amplitude):
+        raise ValueError(f"the source holds more than a tone at {frequency:g} Hz in a window")
+    output_amplitude = tone_amplitude(time, output, frequency, starts, periods)
+    if np.any(output_amplitude <= 0):
+        raise ValueError("the output holds no tone in a window")
+    return 20 * np.log10(2 * output_amplitude / amplitude)
 
 
 def settle_time(starts, gain, enable_time, tolerance_db=1.0, final_windows=20):

@@ -186,3 +186,57 @@ def test_printed_values_are_read_by_their_whole_label():
         bench.printed(log, "absent")
     with pytest.raises(bench.BenchError):
         bench.printed("live = failed\n", "live")
+
+
+def tone_record(amplitude=6.3e-3, gain=5.0, frequency=1e9, stop=100e-9):
+    time = np.arange(0, stop, 10e-12)
+    source = amplitude * np.sin(2 * np.pi * frequency * time)
+    output = gain * amplitude / 2 * np.sin(2 * np.pi * frequency * time + 1.0)
+    return time, source, output
+
+
+def test_gain_of_a_known_tone_in_both_directions():
+    starts = np.arange(10e-9, 90e-9, 1e-9)
+    time, source, output = tone_record(gain=5.0)
+    assert envelope.gain_db(time, source, output, 1e9, starts) == pytest.approx(np.full(80, 20 * math.log10(5)), abs=1e-6)
+    time, source, output = tone_record(gain=0.5)
+    assert envelope.gain_db(time, source, output, 1e9, starts) == pytest.approx(np.full(80, -20 * math.log10(2)), abs=1e-6)
+
+
+def test_a_missing_weak_or_garbled_source_tone_fails():
+    starts = np.arange(10e-9, 90e-9, 1e-9)
+    time, source, output = tone_record()
+    with pytest.raises(ValueError, match="below"):
+        envelope.gain_db(time, np.zeros_like(time), output, 1e9, starts)
+    with pytest.raises(ValueError, match="below"):
+        envelope.gain_db(time, source * 0.1, output, 1e9, starts)
+    with pytest.raises(ValueError, match="below"):
+        envelope.gain_db(time, np.where(time < 50e-9, source, 0.0), output, 1e9, starts)
+    noise = np.random.default_rng(1).normal(0, 30e-3, len(time))
+    with pytest.raises(ValueError):
+        envelope.gain_db(time, noise, output, 1e9, starts)
+    other = 6.3e-3 * np.sin(2 * np.pi * 1.05e9 * time)
+    with pytest.raises(ValueError, match="more than a tone"):
+        envelope.gain_db(time, other, output, 1e9, starts)
+    clipped = np.clip(source, -2e-3, 2e-3)
+    with pytest.raises(ValueError, match="more than a tone"):
+        envelope.gain_db(time, clipped, output, 1e9, starts)
+    garbled = source.copy()
+    garbled[5000] = np.nan
+    with pytest.raises(ValueError):
+        envelope.gain_db(time, garbled, output, 1e9, starts)
+
+
+def test_a_record_too_short_for_the_tone_fails():
+    time, source, output = tone_record(stop=50e-9)
+    with pytest.raises(ValueError, match="outside the record"):
+        envelope.gain_db(time, source, output, 1e9, np.arange(10e-9, 60e-9, 1e-9))
+    with pytest.raises(ValueError, match="outside the record"):
+        envelope.gain_db(time, source, output, 1e9, [49.5e-9])
+    coarse = np.arange(0, 50e-9, 0.25e-9)
+    with pytest.raises(ValueError, match="too few samples"):
+        envelope.gain_db(coarse, np.sin(2 * np.pi * 1e9 * coarse), np.sin(2 * np.pi * 1e9 * coarse), 1e9, [10e-9])
+    with pytest.raises(ValueError, match="no windows"):
+        envelope.gain_db(time, source, output, 1e9, [])
+    with pytest.raises(ValueError, match="no tone"):
+        envelope.gain_db(time, source, np.zeros_like(time), 1e9, [10e-9])
