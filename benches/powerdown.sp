@@ -57,6 +57,9 @@ shold_out rf_out hold_out hold_gate 0 holdswitch
 set wr_singlescale
 set wr_vecnames
 save i(vdda) i(vccd) v(en) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(memory_in) v(memory_out)
+* The search needs a tight tolerance on the gate-level logic: at the default the solver steps over the latch's
+* regeneration and the comparator decides against a 2.6 mV input at tt.
+option reltol=1e-5
 tran 0.5n 4020n
 
 * both supplies over whole clock cycles, in two halves to show that the current has stopped drifting
