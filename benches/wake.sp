@@ -20,7 +20,7 @@ xreset reset_source 0 0 driver driver rst_n sky130_fd_sc_hd__buf_2
 vstart start_source 0 0
 xstart start_source 0 0 driver driver cal_start sky130_fd_sc_hd__buf_2
 
-* en low at the start, high before reset ends, sleep at 1.55 us, wake at 2.0 us
+* en low in the starting long-sleep state, high before reset ends, sleep at 1.55 us, wake at 2.0 us
 venable enable_source 0 pwl(0 0 10n 0 11n {vdd} 1550n {vdd} 1551n 0 2000n 0 2001n {vdd})
 xenable enable_source 0 0 driver driver en sky130_fd_sc_hd__buf_2
 

@@ -15,3 +15,4 @@ Each note records a failure met while building the amplifier, its cause and its 
    wake_bias
    comparator_common_mode
    long_sleep_state
+   gate_level_search

@@ -1,0 +1,18 @@
+Search on the gate-level logic
+==============================
+
+The power-down bench calibrates with the synthesised cal_sar on transistors before its sleep. At ngspice's default
+tolerance the search ended at code 2 at tt, where the lna bench, with cal_sar in d_cosim, finds code 9. The lna
+bench's calibration deck with the gate-level netlist in place of d_cosim ended at code 30.
+
+A trace of the first decision at tt showed the same sampled input in both runs, held 2.6 mV below live, and the
+same preamplifier drains 2 ns into the decision. The latch then resolved the other way on the gate-level logic,
+and the comparator kept its output high for inputs down to -7.8 mV. The same 560 ns on the gate-level logic
+decided as the d_cosim run did with reltol 1e-4, with reltol 1e-5, and with a maximum step of 20 ps. The solver had
+stepped over the latch's regeneration.
+
+The power-down bench now sets reltol 1e-5 before its transient. It then found code 9 at tt and code 17 at
+fast_hot, as the lna bench does, and each run took 18 minutes, so the bench's limit is 40 minutes
+(`signoff sim signoff/tabard_lna.toml powerdown --corner tt --samples 0`, and with `--corner fast_hot`). The lna bench still runs at the default
+tolerance. Its first decision at tt matched the tight runs, but its later decisions have not been checked at
+1e-5.
