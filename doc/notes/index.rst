@@ -18,3 +18,5 @@ Each note records a failure met while building the amplifier, its cause and its 
    layout_cut_grid
    lna_probes
    core_wiring
+   long_sleep_state
+   gate_level_search
