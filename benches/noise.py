@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import lna  # noqa: E402
-from tabard import bench, breakdown, wrdata  # noqa: E402
+from tabard import bench, breakdown, probes, wrdata  # noqa: E402
 
 POINTS = {"0g3": 0.3e9, "1g": 1e9, "2g5": 2.5e9}
 SMALLEST = 0.01
@@ -24,7 +24,11 @@ wrdata breakdown.txt all
 .endc"""
     bench.run(setting, "noise", deck)
     table = wrdata.read(setting.folder / "breakdown.txt")
-    picked = breakdown.at(table["frequency"], breakdown.shares(table), list(POINTS.values()))
+    # fingers and strips of the extracted core are named after their schematic devices
+    schematic = (bench.ROOT / "ip/lna_core.spice").read_text()
+    fingers = probes.labels(setting.netlist.read_text(), schematic, "lna_core")
+    rename = {f"xcore.{name}": f"xcore.{label}" for name, label in fingers.items()}
+    picked = breakdown.at(table["frequency"], breakdown.shares(table, rename=rename), list(POINTS.values()))
     values = {"code": found["code"]}
     for device, factors in picked.items():
         if max(factors) >= SMALLEST:

@@ -10,8 +10,11 @@ from .noise import BOLTZMANN, T0
 PARTS = re.compile(r"\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$")
 
 
-def device_name(column):
-    """The device a noise column belongs to, with strip numbers and the kit model dropped, or None for a part."""
+def device_name(column, rename=None):
+    """The device a noise column belongs to, with strip numbers and the kit model dropped, or None for a part.
+
+    rename maps an instance path (xcore.x12) to the schematic device that it is a finger or strip of.
+    """
     if column.startswith("onoise.m."):
         if PARTS.search(column):
             return None
@@ -25,11 +28,15 @@ def device_name(column):
         return None
     if not path:
         raise ValueError(f"no device in the noise column {column}")
+    path = [part for part in path if part != "xdut"]
+    for end in range(len(path), 0, -1):
+        if rename and ".".join(path[:end]) in rename:
+            return rename[".".join(path[:end])]
     path[-1] = re.sub(r"\d+$", "", path[-1])
-    return ".".join(part for part in path if part != "xdut")
+    return ".".join(path)
 
 
-def shares(table, source_ohms=50.0):
+def shares(table, source_ohms=50.0, rename=None):
     """{device: F - 1 against frequency}: each device's output noise over the gain, against the source's."""
     for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
         if name not in table:
@@ -41,7 +48,7 @@ def shares(table, source_ohms=50.0):
     source = 4 * BOLTZMANN * T0 * source_ohms * gain_squared
     found = {}
     for column, values in table.items():
-        device = device_name(column)
+        device = device_name(column, rename)
         if device is not None:
             found[device] = found.get(device, 0) + np.asarray(values, float) ** 2 / source
     if not found:

@@ -23,3 +23,34 @@ def find_device(netlist_text, subcircuit, drain, gate, source, model):
         if (nets[0], nets[2]) in ((drain, source), (source, drain)):
             return name.lower()
     raise ValueError(f"no {model} with drain {drain}, gate {gate} and source {source} in {subcircuit}")
+
+
+def _devices(netlist_text, subcircuit):
+    """(name, model, terminal nets) of each kit device in the subcircuit, drain and source in sorted order."""
+    body = re.search(rf"^\.subckt\s+{re.escape(subcircuit)}\b.*?^\.ends", netlist_text, re.M | re.S | re.I)
+    if not body:
+        raise ValueError(f"no subcircuit {subcircuit} in the netlist")
+    found = []
+    for line in body.group(0).replace("\n+", " ").splitlines():
+        words = line.lower().split()
+        models = [index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")]
+        if not words or words[0][0] != "x" or not models:
+            continue
+        nets = words[1:models[0]]
+        if "fet" in words[models[0]]:
+            nets = [*sorted((nets[0], nets[2])), nets[1]]
+        else:
+            nets = sorted(nets[:2])
+        # the extracted netlist names a resistor by its width as well, res_high_po_5p73
+        model = re.sub(r"_\d+p\d+$", "", words[models[0]])
+        found.append((words[0], model, tuple(nets)))
+    return found
+
+
+def labels(netlist_text, schematic_text, subcircuit):
+    """{device name in the simulated netlist: schematic device it belongs to}, matched by model and nets.
+
+    Strip numbers are dropped from the schematic names, so every finger and every strip of one device gets one label.
+    """
+    schematic = {(model, nets): re.sub(r"\d+$", "", name) for name, model, nets in _devices(schematic_text, subcircuit)}
+    return {name: schematic.get((model, nets), name) for name, model, nets in _devices(netlist_text, subcircuit)}

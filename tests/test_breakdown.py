@@ -53,3 +53,17 @@ def test_missing_or_garbled_input_fails():
         breakdown.shares(table({}))
     with pytest.raises(ValueError):
         breakdown.at([1e8, 1e9], {"x": np.ones(2)}, [5e9])
+
+
+def test_fingers_are_renamed_to_their_device():
+    finger = "onoise.m.xdut.xcore.x12.msky130_fd_pr__nfet_01v8"
+    other = "onoise.m.xdut.xcore.x40.msky130_fd_pr__nfet_01v8"
+    found = breakdown.shares(table({finger: 0.3, other: 0.2}), rename={"xcore.x12": "xcore.xmcs", "xcore.x40": "xcore.xmcs"})
+    assert set(found) == {"xcore.xmcs"}
+    assert found["xcore.xmcs"] == pytest.approx(0.5)
+
+
+def test_strips_inside_a_kit_subcircuit_are_renamed():
+    strip = "onoise_r.xdut.xcore.x280.x1.rbody"
+    found = breakdown.shares(table({strip: 0.2}), rename={"xcore.x280": "xcore.xrcg"})
+    assert set(found) == {"xcore.xrcg"}

@@ -1,6 +1,6 @@
 import pytest
 
-from tabard.probes import find_device
+from tabard.probes import find_device, labels
 
 SCHEMATIC = """.subckt lna_core rf_in y vss
 xmcg y vb_cg rf_in vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.25
@@ -36,3 +36,21 @@ def test_model_gate_and_subcircuit_must_match():
         find_device(EXTRACTED, "lna_core", "z", "gcs", "d", "sky130_fd_pr__nfet_01v8")
     with pytest.raises(ValueError):
         find_device(SCHEMATIC, "missing_core", "y", "vb_cg", "rf_in", "sky130_fd_pr__nfet_01v8_lvt")
+
+
+def test_labels_follow_the_schematic_devices():
+    schematic = """.subckt lna_core rf_in y vss
+xmcs d gcs vss vss sky130_fd_pr__nfet_01v8 w=256 l=0.15 nf=64
+xrcg1 vdda y vss sky130_fd_pr__res_high_po w=5.73 l=9.1
+xrcg2 vdda y vss sky130_fd_pr__res_high_po w=5.73 l=9.1
+.ends
+"""
+    extracted = """.subckt lna_core rf_in y vss
+X1 d gcs vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X3 vss gcs d vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X280 y vdda vss sky130_fd_pr__res_high_po_5p73 l=9.1
+X9 z vb_cas d vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+.ends
+"""
+    found = labels(extracted, schematic, "lna_core")
+    assert found == {"x1": "xmcs", "x3": "xmcs", "x280": "xrcg", "x9": "x9"}
