@@ -52,26 +52,41 @@ xload_3 out 0 0 driver driver load_3 sky130_fd_sc_hd__clkinv_1
 .control
 save v(clk) v(out) v(live) v(held) v(vdda)
 
-* pedestal of the sampling switch, with no input
+* pedestal of the sampling switch in each cycle, with no input
 alterparam first=0
+alterparam second=0
+alterparam third=0
 reset
-tran 0.1n 310n
+tran 0.1n 710n
 let half = v(vdda)[0] / 2
-meas tran clock_edge when v(clk)=half rise=1
-let before_edge = clock_edge - 1n
-meas tran live_zero find v(live) at=before_edge
-meas tran held_zero find v(held) at=before_edge
-let pedestal = live_zero - held_zero
-set pedestal = "$&pedestal"
 set half = "$&half"
-print pedestal
+meas tran edge_first when v(clk)=$half rise=1
+meas tran edge_second when v(clk)=$half rise=2
+meas tran edge_third when v(clk)=$half rise=3
+let before_first = edge_first - 1n
+let before_second = edge_second - 1n
+let before_third = edge_third - 1n
+meas tran live_first find v(live) at=before_first
+meas tran held_first find v(held) at=before_first
+meas tran live_second find v(live) at=before_second
+meas tran held_second find v(held) at=before_second
+meas tran live_third find v(live) at=before_third
+meas tran held_third find v(held) at=before_third
+let pedestal_first = live_first - held_first
+let pedestal_second = live_second - held_second
+let pedestal_third = live_third - held_third
+set pedestal_first = "$&pedestal_first"
+set pedestal_second = "$&pedestal_second"
+set pedestal_third = "$&pedestal_third"
+print pedestal_first pedestal_second pedestal_third
+destroy all
 
 * decisions at 0.1 mV both ways, after 2 mV
-let command = 2m - $pedestal
+let command = 2m - $pedestal_first
 alterparam first = $&command
-let command = -0.1m - $pedestal
+let command = -0.1m - $pedestal_second
 alterparam second = $&command
-let command = 0.1m - $pedestal
+let command = 0.1m - $pedestal_third
 alterparam third = $&command
 reset
 tran 0.1n 760n
@@ -83,15 +98,22 @@ meas tran live_second find v(live) at=before_second
 meas tran held_second find v(held) at=before_second
 meas tran live_third find v(live) at=before_third
 meas tran held_third find v(held) at=before_third
-meas tran out_rise when v(out)=$half rise=1 td=480n
-meas tran out_fall when v(out)=$half fall=1 td=680n
 meas tran out_first find v(out) at=348n
 meas tran out_second find v(out) at=548n
 meas tran out_third find v(out) at=748n
+
+* Time to the decision from the time out spends on its new level within 48 ns,
+* so that a sample which decides wrong reads 48 ns instead of failing a measure.
+let above = v(out) gt $half
+let below = v(out) lt $half
+let end_second = clock_second + 48n
+let end_third = clock_third + 48n
+meas tran high_second integ above from=clock_second to=end_second
+meas tran low_third integ below from=clock_third to=end_third
 let input_second_mv = 1e3 * (live_second - held_second)
 let input_third_mv = 1e3 * (live_third - held_third)
-let rise_ns = 1e9 * (out_rise - clock_second)
-let fall_ns = 1e9 * (out_fall - clock_third)
+let rise_ns = 48 - 1e9 * high_second
+let fall_ns = 48 - 1e9 * low_third
 let wrong = (out_first gt $half) + (out_second lt $half) + (out_third gt $half)
 let decide_ns = (rise_ns gt fall_ns) * rise_ns + (rise_ns le fall_ns) * fall_ns + 1000 * wrong
 print input_second_mv input_third_mv rise_ns fall_ns decide_ns
@@ -102,7 +124,7 @@ set low = -1e-3
 set high = 1e-3
 repeat 12
   let trial = ($low + $high) / 2
-  let command = trial - $pedestal
+  let command = trial - $pedestal_second
   alterparam second = $&command
   reset
   tran 0.1n 560n

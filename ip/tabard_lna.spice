@@ -9,7 +9,7 @@ xdac vdda vss en vbp code0 code1 code2 code3 code4 vg_src cal_dac
 
 * match calibration
 xreplica vdda vss rep_en sample step vb_cg vg_src live held cal_replica
-xcomparator vdda vss cmp_clk held live cmp_out cal_comparator
+xcomparator vdda vss cmp_clk rep_en held live cmp_out cal_comparator
 xsar clk rst_n en cal_start cmp_out vccd vss sar_code0 sar_code1 sar_code2 sar_code3 sar_code4 sar_done
 + sar_rep_en sar_sample sar_step sar_cmp_clk cal_sar
 
