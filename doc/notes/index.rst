@@ -14,3 +14,4 @@ Each note records a failure met while building the amplifier, its cause and its 
    bias_headroom
    wake_bias
    comparator_common_mode
+   comparator_offset

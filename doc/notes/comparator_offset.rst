@@ -1,0 +1,70 @@
+Comparator offset storage
+=========================
+
+cal_comparator is a StrongARM latch behind two static preamplifier stages on pfet_01v8_lvt pairs. While clk is
+low each stage is closed in unity gain and stores its offset on its input capacitors. Both plates of the first
+stage's capacitors sit on inp (held) then, and after clk rises the stages stop zeroing one after the other, the
+inn plate moves to inn (live), and the latch fires. The sequence is made inside the block from clk with poly and
+MIM delays, about 2 ns a step and 14 ns before firing at tt. The stages draw current only while en (rep_en) is
+high.
+
+Several versions failed in the comparator bench (`signoff sim signoff/tabard_lna.toml comparator`) before this one.
+
+First stage with a resistive tail
+---------------------------------
+
+The replica steps held by about 36 mV 25 ns before clk rises. The step kicks both first-stage gates through the
+input capacitors, and with a resistive tail the common mode settled through the 25 kohm loads, about 20 ns. The
+gates then pulled held, which floats, by 1.3 mV after the step. The first stage now has no tail, so the common
+mode settles at gm, and the second stage keeps a resistive tail to reject the first stage's common mode.
+
+One plate wired to held
+-----------------------
+
+With the inp plate wired to held and the inn plate reaching held through the hold switch, the step reached the
+two gates at different times. The difference decayed at the zeroing loop's pace and stayed as an offset of
+0.69 mV at tt. The inp plate now reaches held through an always-on copy of the hold switch.
+
+Zeroing switches at slow_cold
+-----------------------------
+
+The first stage's drains sit at 0.9 V at slow_cold. A standard pfet switch there was near cut-off, the zeroing
+loop had not settled after 150 ns, and the cycles disagreed by 1.2 mV. The switches are now lvt transmission
+gates.
+
+Switch charge on held
+---------------------
+
+When the first stage stops zeroing, its switches' channel charge lands on both gates and, through both
+capacitors, on held. At fast_hot this moved held by 0.18 mV after clk rose, which is an offset. Half-size dummies,
+clocked a gate later than the switches, take most of it back. The residue sets the offset left without mismatch,
+which is the largest at slow_cold (below).
+
+Bench pedestal
+--------------
+
+The bench gives live minus held as measured 1 ns before clk rises, per cycle, because the replica's switch leaves
+a pedestal of about -4 mV that differs slightly between the first cycle and later ones.
+
+Results
+-------
+
+From `signoff sim signoff/tabard_lna.toml comparator` on the schematic, live minus held at -0.1 and +0.1 mV:
+
+========== ============== ================ ==================
+Corner     Offset (mV)    Decision (ns)    Decision, 0.35 V
+========== ============== ================ ==================
+tt         -0.002         17.6             17.7
+slow_hot   -0.049         23.9             23.9
+slow_cold  -0.109         wrong at 0.1 mV  wrong at 0.1 mV
+fast_hot   +0.030         13.0             13.0
+========== ============== ================ ==================
+
+The offset over 20 mismatch samples at tt (`--corner tt --samples 20`) has a sigma of 0.103 mV and a mean of
+-0.003 mV. In the samples beyond 0.2 mV, the second stage's drains carried about 7 mV at the moment the latch fired,
+so the latch's own offset, divided by a gain of about 30 from the input to the latch, sets the spread.
+
+In the amplifier (`signoff sim signoff/tabard_lna.toml lna --corner tt,slow_cold --samples 0`, with the first
+article's core) the search took 26.4 cycles and ended at code 3 at tt and code 4 at slow_cold, against 9 and 8 with
+the double-tail comparator. The new comparator loads held less while the replica steps, so held moves by more of
+the step and the balance lies at a lower code. R_ref must be rederived with this comparator in place.
