@@ -17,8 +17,8 @@ xclk_late_n clk_late_n clk_buffered vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 
 * phase delays
 * Each delay is an inverter, a poly resistor onto a MIM capacitor and a second
-* inverter, about 2 ns at tt and 1.2 ns at fast_hot, so that each phase edge
-* follows the previous one by more than 1 ns at every corner.
+* inverter, 2.3 ns at tt, 1.6 ns at fast_hot and 3.8 ns at slow_cold, so that each
+* phase edge follows the previous one by more than 1 ns at every corner.
 xdelay1_drive_p delay1_drive clk_buffered vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdelay1_drive_n delay1_drive clk_buffered vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdelay1_r delay1_drive delay1_rc vss sky130_fd_pr__res_high_po w=0.35 l=9.3 $ 10 kohm
@@ -82,8 +82,8 @@ xhold_n plate_n plate_hold inp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 a
 xhold_p plate_n clk_delay2 inp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ plate settles within the zeroing time
 xtwin_n plate_p vdda inp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xhold_n
 xtwin_p plate_p vss inp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xhold_p
-xlive_n plate_n plate_live inn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ plate time constant under 8 ns
-xlive_p plate_n plate_live_n inn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ plate time constant under 8 ns
+xlive_n plate_n plate_live inn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ plate follows inn well before the latch fires
+xlive_p plate_n plate_live_n inn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ plate follows inn well before the latch fires
 xcap_p gate1_p plate_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, several times the gate
 xcap_n gate1_n plate_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, several times the gate
 
@@ -104,13 +104,13 @@ xsupply2 supply2 en_n vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 a
 * with no tail, so the common mode settles at gm like the difference. With a
 * resistive tail it settled through the loads, about 20 ns, and the gates
 * pulled held after each step of the replica.
-xinput1_p drain1_n gate1_p supply1 supply1 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ gain about 20 into 25 kohm
+xinput1_p drain1_n gate1_p supply1 supply1 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ gain about 10 into 25 kohm
 xinput1_n drain1_p gate1_n supply1 supply1 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ matches xinput1_p
 xload1_p drain1_n vss vss sky130_fd_pr__res_high_po w=0.69 l=53 $ 25 kohm, drains near 1.15 V at tt
 xload1_n drain1_p vss vss sky130_fd_pr__res_high_po w=0.69 l=53 $ 25 kohm, drains near 1.15 V at tt
 
 * The zeroing switches are lvt transmission gates, because the drains sit from
-* 0.9 V (ss, -40 C, 1.62 V) to 1.45 V (ff, 85 C, 1.98 V), where a standard pfet
+* 0.95 V (ss, -40 C, 1.62 V) to 1.5 V (ff, 85 C, 1.98 V), where a standard pfet
 * alone was near cut-off at the low end and the loop had not settled in 150 ns.
 xzero1_p_p gate1_p clk_buffered drain1_n supply1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ zeroing loop settles within 25 ns of a replica step
 xzero1_p_n gate1_p clk_n drain1_n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ zeroing loop settles within 25 ns of a replica step
@@ -132,7 +132,7 @@ xdummy1_n_n gate1_n clk_buffered gate1_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 
 xcap2_p gate2_p drain1_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 xcap2_n gate2_n drain1_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 xtail2 supply2 tail2 vss sky130_fd_pr__res_high_po w=0.69 l=32.5 $ 15.5 kohm, about 45 uA at tt
-xinput2_p drain2_n gate2_p tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ gain about 10 into 25 kohm
+xinput2_p drain2_n gate2_p tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ gain about 5 into 25 kohm, after the input capacitors
 xinput2_n drain2_p gate2_n tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ matches xinput2_p
 xload2_p drain2_n vss vss sky130_fd_pr__res_high_po w=0.69 l=53 $ 25 kohm, drains near 0.55 V at tt
 xload2_n drain2_p vss vss sky130_fd_pr__res_high_po w=0.69 l=53 $ 25 kohm, drains near 0.55 V at tt
@@ -143,7 +143,7 @@ xzero2_n gate2_n zero_second drain2_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 * The input pair is a pfet, because the second stage's drains sit near 0.55 V.
 * All four nodes are reset to vss, and with inp above inn latch_p rises.
 xlatch_tail latch_tail fire_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l for leakage in power-down
-xsense_p sense_p drain2_n latch_tail vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4 um2, a few mV against a gain over 100
+xsense_p sense_p drain2_n latch_tail vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4 um2, its offset divided by about 50 from the input
 xsense_n sense_n drain2_p latch_tail vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches xsense_p
 xcross_p_p latch_p latch_n sense_p vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcross_p_n latch_n latch_p sense_n vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
