@@ -20,3 +20,4 @@ Each note records a failure met while building the amplifier, its cause and its 
    core_wiring
    long_sleep_state
    gate_level_search
+   comparator_offset
