@@ -60,9 +60,16 @@ slow_cold  -0.109         wrong at 0.1 mV  wrong at 0.1 mV
 fast_hot   +0.030         13.0             13.0
 ========== ============== ================ ==================
 
-The offset over 20 mismatch samples at tt (`--corner tt --samples 20`) has a sigma of 0.103 mV and a mean of
--0.003 mV. In the samples beyond 0.2 mV, the second stage's drains carried about 7 mV at the moment the latch fired,
-so the latch's own offset, divided by a gain of about 30 from the input to the latch, sets the spread.
+The offset over 20 mismatch samples (`--samples 20`) has a sigma of 0.103 mV and a mean of -0.003 mV at tt, and
+a sigma of 0.182 mV at fast_hot, which misses the 0.13 mV of the row comparator_offset. In the samples beyond 0.2 mV, the second stage's drains carried about 7 mV at the moment the latch fired,
+so the latch's own offset, divided by a gain of about 30 from the input to the latch, sets the spread. At
+fast_hot the stages' gain is lower still. More gain ahead of the latch, or a latch with a larger input pair, is the
+next step; a first try with a 50 kohm second stage and an 8 um2 latch pair settled too slowly and decided wrong at
+slow_hot and slow_cold.
+
+At the crossings (`--corner slow_cold --at vdd=1.98` and `--corner fast_hot --at vdd=1.62`) both decisions were
+right, in 20.2 ns and 15.3 ns, with offsets of -0.040 and +0.053 mV. A scratch transient of the comparator alone
+with en and clk low at fast_hot drew 0.48 nA from vdda.
 
 In the amplifier (`signoff sim signoff/tabard_lna.toml lna --corner tt,slow_cold --samples 0`, with the first
 article's core) the search took 26.4 cycles and ended at code 3 at tt and code 4 at slow_cold, against 9 and 8 with
