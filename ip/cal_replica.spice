@@ -22,14 +22,14 @@ xgate_off sink_gate rep_en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=
 * R_ref is the top of the replica load, so the step current that moves live
 * also moves reference, with no mirror between them. Held follows reference
 * through the hold capacitor, so vdda must stay quiet from sample to compare.
-* R_ref is two 490 ohm strips, 246 ohm, with 788 ohm in all above the replica. Its value sets
+* R_ref is two 475 ohm strips, 238 ohm, with 780 ohm in all above the replica. Its value sets
 * where the search balances, and it is chosen from the held-code sweep of S11 at the four corners.
 * A higher code lowers the input resistance only slowly at fast_hot, because m_cg loses output
 * resistance as y falls, so S11 at 2.5 GHz gets worse above the balance there.
 * The load is smaller than 4 R_cg to keep the replica saturated at slow_hot up to code 31 in phase B.
-xref_a vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ widest strip, head below a third of the total
-xref_b vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=7.4 $ pair halves the mismatch
-xload reference drain vss sky130_fd_pr__res_high_po w=2.85 l=3.5 $ brings the load to 788 ohm
+xref_a vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=7.15 $ widest strip, head below a third of the total
+xref_b vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=7.15 $ pair halves the mismatch
+xload reference drain vss sky130_fd_pr__res_high_po w=2.85 l=3.5 $ brings the load to 780 ohm
 xreplica drain vb_cg live vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.25 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ quarter of m_cg, 7 of 28 fingers
 
 * sinks

@@ -40,11 +40,11 @@ xrb1 vb_cs gcs vss sky130_fd_pr__res_high_po w=1.41 l=7.2
 xmcs d gcs vss vss sky130_fd_pr__nfet_01v8 w=256 l=0.15 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
 xmcas z vb_cas d vss sky130_fd_pr__nfet_01v8 w=256 l=0.15 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
 * r_cs 96 ohm in five strips, from the cancelling condition
-xrcs1 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-xrcs2 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-xrcs3 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-xrcs4 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-xrcs5 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+xrcs1 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=8.0
+xrcs2 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=8.0
+xrcs3 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=8.0
+xrcs4 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=8.0
+xrcs5 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=8.0
 
 * combiner at 3.6 mA
 * 1 pF and 12.5 kohm, 12.5 ns

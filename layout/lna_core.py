@@ -13,7 +13,7 @@ DEVICES = {
     "m_sf": {"model": "nfet_01v8", "fingers": 26, "finger_width": 4.0, "length": 0.15},
     "m_sink": {"model": "nfet_01v8", "fingers": 36, "finger_width": 4.0, "length": 0.15},
     "r_cg": {"strips": 2, "width": 5.73, "length": 9.1},
-    "r_cs": {"strips": 5, "width": 5.73, "length": 7.2},
+    "r_cs": {"strips": 5, "width": 5.73, "length": 8.0},
     "r_deg": {"strips": 10, "width": 5.73, "length": 23.3},
     "r_b1": {"strips": 1, "width": 1.41, "length": 7.2},
     "r_b2": {"strips": 1, "width": 1.41, "length": 35},
