@@ -22,14 +22,14 @@ xgate_off sink_gate rep_en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=
 * R_ref is the top of the replica load, so the step current that moves live
 * also moves reference, with no mirror between them. Held follows reference
 * through the hold capacitor, so vdda must stay quiet from sample to compare.
-* R_ref is two 475 ohm strips, 238 ohm, with 780 ohm in all above the replica. Its value sets
+* R_ref is two 478 ohm strips, 239 ohm, with 781 ohm in all above the replica. Its value sets
 * where the search balances, and it is chosen from the held-code sweep of S11 at the four corners.
 * A higher code lowers the input resistance only slowly at fast_hot, because m_cg loses output
 * resistance as y falls, so S11 at 2.5 GHz gets worse above the balance there.
 * The load is smaller than 4 R_cg to keep the replica saturated at slow_hot up to code 31 in phase B.
 xref_a vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=7.15 $ widest strip, head below a third of the total
 xref_b vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=7.15 $ pair halves the mismatch
-xload reference drain vss sky130_fd_pr__res_high_po w=2.85 l=3.5 $ brings the load to 780 ohm
+xload reference drain vss sky130_fd_pr__res_high_po w=2.85 l=3.5 $ brings the load to 781 ohm
 xreplica drain vb_cg live vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.25 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ quarter of m_cg, 7 of 28 fingers
 
 * sinks
@@ -46,7 +46,7 @@ xsample_p live sample_n held vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.
 xsample_dummy held sample_n held vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ with the pfet, takes back most of the nfet channel charge
 
 * hold capacitor
-xhold_0 held reference sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ 4 x 4 pF, 16 pF against 3.7 pF of comparator input
+xhold_0 held reference sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ 4 x 4 pF, 16 pF against the comparator's 1 pF input capacitors
 xhold_1 held reference sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ 4 x 4 pF
 xhold_2 held reference sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ 4 x 4 pF
 xhold_3 held reference sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ 4 x 4 pF
