@@ -45,7 +45,7 @@ xrepcg vb_cg vb_cg xlevel vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=2 ad=1.1
 xrx xlevel vss vss sky130_fd_pr__res_high_po w=2.85 l=68
 
 * common-source and cascode bias
-* 80 units, 180 uA for two fingers of m_cs, 6.5 mA over 72 at tt
+* 88 units, 200 uA for two fingers of m_cs, 6.4 mA over 64 at tt
 * Two fingers rather than one, so the branch charges the decoupling and c_cs within the wake.
 xpcs vb_cas vbp vdda vdda sky130_fd_pr__pfet_01v8 w=36.96 l=0.5 nf=8 ad=5.359 as=6.699 pd=39.28 ps=49.1
 * 1.95 kohm lifts vb_cas so that m_cs sits 0.2 V above its V_dsat
