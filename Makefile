@@ -9,7 +9,7 @@ SIGNOFF_FLAGS ?=
 RUN_SIGNOFF = status=0; for config in $(CONFIGS); do signoff run $(SIGNOFF_FLAGS) $$config || status=1; done; \
 	$(MAKE) -s pending; exit $$status
 
-.PHONY: all venv rtl synth gmid gds layout-png sizes test typical s11-sweep noise-breakdown signoff pending check clean
+.PHONY: all venv rtl synth gmid gds layout-png sizes test typical s11-sweep noise-breakdown crossings signoff pending check clean
 
 all: rtl synth gmid gds
 
@@ -63,6 +63,13 @@ CORNER ?= tt
 s11-sweep: all
 	signoff sim signoff/tabard_lna.toml lna s11_sweep --corner $(CORNERS) --samples 0 --out build/s11-sweep
 	$(PYTHON) tools/sweep_tables.py s11 build/s11-sweep --corners $(CORNERS) > doc/s11_sweep.rst
+
+CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives,ff_cold
+
+# each block's shortest bench once at the crossings of the ranges, outside CI
+crossings: all
+	signoff sim tools/crossings.toml lna comparator startup --corner $(CROSSINGS) --samples 0 --out build/crossings
+	$(PYTHON) tools/sweep_tables.py crossings build/crossings --corners $(CROSSINGS) --command "make crossings" > doc/crossings.rst
 
 noise-breakdown: all
 	signoff sim signoff/tabard_lna.toml noise --corner $(CORNER) --samples 0 --out build/noise-breakdown

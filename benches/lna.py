@@ -27,6 +27,10 @@ CORE_DEVICES = {"cg": ("xcore", "lna_core", "y", "vb_cg", "rf_in", LVT),
                 "sf": ("xcore", "lna_core", "vdda", "gsf", "rf_out", NFET),
                 "sink": ("xcore", "lna_core", "rf_out", "gsk", "vss", NFET)}
 REPLICA_DEVICE = ("xreplica", "cal_replica", "drain", "vb_cg", "live", LVT)
+PFET = "sky130_fd_pr__pfet_01v8"
+# pfet sources of the common-gate and follower biases, whose V_DS - V_dsat is printed as well
+BIAS_DEVICES = {"bias_cg": ("xbias", "lna_bias", "vb_cg", "vbp", "vdda", PFET),
+                "bias_sf": ("xbias", "lna_bias", "vb_sf", "vbp", "vdda", PFET)}
 
 
 def probe_path(setting, where):
@@ -89,7 +93,7 @@ wrdata calibration.txt v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) 
 
 
 def small_signal(setting, net, code):
-    paths = {name: probe_path(setting, where) for name, where in CORE_DEVICES.items()}
+    paths = {name: probe_path(setting, where) for name, where in {**CORE_DEVICES, **BIAS_DEVICES}.items()}
     margins = " ".join(f"{device(path, 'vds')} {device(path, 'vdsat')}" for path in paths.values())
     printed = "\n".join(f"print abs({device(path, 'vds')}) - {device(path, 'vdsat')}" for path in paths.values())
     deck = f"""{net}
@@ -139,7 +143,7 @@ def main():
         "live_cal_mv": found["live_cal_mv"],
         "live_small_signal_mv": live_mv,
         **margins,
-        "sat_min_mv": min(margins.values()),
+        "sat_min_mv": min(margins[f"sat_{name}_mv"] for name in CORE_DEVICES),
     }
     bench.report(values)
     difference = abs(found["live_cal_mv"] - live_mv)

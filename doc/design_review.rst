@@ -139,3 +139,127 @@ cases above again by hand (headroom at slow_hot, the search's sequence, the wake
        0.54 mV offset sigma over 12 seeds and correct decisions from 0.35 to 0.85 V at every corner. The
        specification names a StrongARM comparator, so the change stands for its owner's word.
      - cal_range row at every corner; s11_mismatch
+
+First-article findings
+----------------------
+
+The first article was reviewed as built, with CI run on a clean clone and scratch copies of the lna bench. Its
+findings A1 to A10 and the state of each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The search balanced away from the code of least S11; at fast_hot it stopped at code 17 (-8.29 dB) and
+       20 mismatch samples reached -7.96 dB.
+     - high
+     - less capacitance at x (lvt M_cg of 28 fingers, 64 CS fingers, 7 pF C_cs) and R_ref set from the held-code
+       sweep. The replica still balances above the code of least S11 at fast_hot, where the input resistance
+       hardly falls with the code; open.
+     - s11 and s11_mismatch at four corners; `make s11-sweep`, recorded in doc/s11_sweep.rst
+   * - A2
+     - One code moved the comparator input by 0.41 mV against 0.54 mV of offset sigma.
+     - high
+     - a comparator with two auto-zeroed preamplifier stages: 0.10 mV sigma at tt, 0.18 mV at fast_hot
+       against 0.65 mV a code (held-code operating points of the replica at tt). The reltol 1e-5 run is not made.
+     - comparator_offset and comparator_decide rows; code spread of s11_mismatch
+   * - A3
+     - The wake bench started every corner from the tt long-sleep levels.
+     - medium
+     - the wake bench starts from the operating point with en low of its own corner.
+     - wake and function rows
+   * - A4
+     - en, rst_n and cal_start came from ideal sources straight onto transistor gates.
+     - medium
+     - the top level receives them with kit buffers on vccd; benches drive every digital port through kit buffers.
+     - lna, wake and powerdown benches; tests/test_decks.py
+   * - A5
+     - NF rose at both band edges, from the flicker noise of M_cs and the pole at y.
+     - high
+     - see A1 for the input node; R_b1 at 1.9 kohm. The pole at y still costs 2.5 to 3 dB of S21 at 2.5 GHz
+       on the drawn core and keeps NF at slow_hot near 5.2 dB; open.
+     - nf and s21 rows; `make noise-breakdown`
+   * - A6
+     - Phase-end logic untested, post-processors retyped the decks' times, a missing tone passed unless zero.
+     - medium
+     - tabard/edges.py with tests; times read from the records; the tone is checked for presence, size and fit.
+     - tests/test_edges.py, tests/test_posts.py, tests/test_measure.py
+   * - A7
+     - The powerdown bench held the reset code and never ran the synthesised logic.
+     - medium
+     - it calibrates with the gate-level cal_sar on transistors before the sleep and prints the code it holds.
+     - pd_current and pd_settled rows
+   * - A8
+     - The comparator was a double-tail latch, not the StrongARM that the specification names.
+     - medium
+     - a StrongARM latch behind two auto-zeroed pfet_01v8_lvt stages (change C2 below).
+     - comparator rows; lna bench at every corner
+   * - A9
+     - Comments disagreed with the netlists.
+     - low
+     - the changed blocks carry comments of what they hold.
+     - reading
+   * - A10
+     - Least mu 1.07 on the schematic; crossings not run.
+     - medium
+     - stability is simulated on the drawn core; the crossings configuration tools/crossings.toml.
+     - stability row; `make crossings`, recorded in doc/crossings.rst
+
+Review of the changed plan
+--------------------------
+
+The changes C1 (input node) and C2 (comparator) were reviewed before they were built, by reading, hand
+calculation and short operating-point runs of a scratch copy. Findings D1 to D7 are from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - x at 0.8 V cannot be reached at slow_hot: the lvt M_cg needs 0.77 to 0.80 V of V_GS with body effect,
+       and the pfet source of vb_cg goes into triode. x settles at 0.65 V.
+     - high
+     - R_deg set for the x that is reached (139 ohm, not 180); M_src keeps 60 to 120 mV of margin at slow_hot at
+       the calibrated code. The pfet source stays in triode at the hot corners, and its margin is printed.
+     - headroom row (sat_min_mv); sat_bias_cg_mv and sat_bias_sf_mv of the lna bench
+   * - D2
+     - The headroom budget used the tt currents; the DAC gives 1.2 mA at slow_cold and 3.1 mA at fast_hot.
+     - medium
+     - headroom read from the lna bench at every corner at the calibrated code.
+     - headroom and replica_margin rows
+   * - D3
+     - The CS branch alone puts 0.46 pF at x, over its 0.40 pF line.
+     - medium
+     - M_cs cut to 64 fingers and C_cs to 7 pF; budget in the comments of lna_core.
+     - s11 rows
+   * - D4
+     - The preamplifier's own offset is divided only by 1 + A.
+     - medium
+     - two auto-zeroed stages, the second storing what the first leaves.
+     - comparator_offset row
+   * - D5
+     - One clk edge both opened the feedback and moved the plate.
+     - medium
+     - the comparator makes its own delayed phases from clk, about 2 ns a step at tt.
+     - comparator_decide row at every corner
+   * - D6
+     - A DAC base of 25 left the balance near code 9.
+     - low
+     - R_ref sets the balance instead; the codes found are printed and held to 1 to 30.
+     - cal_range row
+   * - D7
+     - The power budget was not itemised from a measured operating point.
+     - low
+     - power read from the lna bench's transient: 22.5 mW at tt.
+     - power row

@@ -56,15 +56,55 @@ def noise_table(folder, corner):
     return "\n".join(lines) + "\n"
 
 
+CROSSING_FIGURES = {"lna": ("code", "s21_min_db", "nf_max_db", "s11_max_db", "sat_min_mv", "replica_margin_mv"),
+                    "comparator": ("offset_mv", "decide_ns"), "startup": ("settle_ns",)}
+
+
+def figures(folder, name, corner):
+    """Every 'name = number' that a bench printed at a corner, from its logs (all --at points together)."""
+    found = {}
+    for path in sorted(Path(folder, "spec", name).glob(f"{corner}*/*.log")):
+        for line in path.read_text(errors="replace").splitlines():
+            key, equals, value = line.partition(" = ")
+            if equals:
+                try:
+                    found.setdefault(key.strip(), []).append(float(value.split()[0]))
+                except (ValueError, IndexError):
+                    continue
+    return found
+
+
+def crossings_table(folder, corners, command):
+    lines = ["Crossings of the specification's ranges", "=======================================", "",
+             f"Written by tools/sweep_tables.py from `{command}`, run once outside CI, on the drawn core. Where a",
+             "bench ran at several points of a corner, the worst value is shown (the largest, or for sat_min_mv and",
+             "replica_margin_mv the least).", "", ".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
+    lines += [f"     - {corner}" for corner in corners]
+    for name, wanted in CROSSING_FIGURES.items():
+        found = {corner: figures(folder, name, corner) for corner in corners}
+        for figure in wanted:
+            lines.append(f"   * - {name}.{figure}")
+            for corner in corners:
+                values = found[corner].get(figure)
+                if not values:
+                    lines.append("     - no value")
+                    continue
+                worst = min(values) if figure.endswith("margin_mv") or figure == "sat_min_mv" else max(values)
+                lines.append(f"     - {worst:.4g}")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=("s11", "noise"))
+    parser.add_argument("kind", choices=("s11", "noise", "crossings"))
     parser.add_argument("folder")
     parser.add_argument("--corners", default="tt,slow_hot,slow_cold,fast_hot")
     parser.add_argument("--command", default="make s11-sweep")
     arguments = parser.parse_args()
     corners = arguments.corners.split(",")
-    if arguments.kind == "s11":
+    if arguments.kind == "crossings":
+        sys.stdout.write(crossings_table(arguments.folder, corners, arguments.command))
+    elif arguments.kind == "s11":
         sys.stdout.write(s11_table(arguments.folder, corners, arguments.command))
     else:
         sys.stdout.write(noise_table(arguments.folder, corners[0]))

@@ -7,8 +7,8 @@ output while it adds the signal. A source-follower combiner sums the two paths i
 
 At power-on a calibration trims the common-gate bias current so that the input resistance follows a res_high_po
 reference. A 5-bit current DAC sets the current, a quarter-scale replica of the input device is measured at two
-currents against the reference, and a double-tail latched comparator decides each bit for a successive-approximation search
-in SystemVerilog, clocked at 20 MHz. The code is kept through power-down, and the amplifier wakes into
+currents against the reference, and a StrongARM comparator behind two auto-zeroed preamplifier stages decides each
+bit for a successive-approximation search in SystemVerilog, clocked at 20 MHz. The code is kept through power-down, and the amplifier wakes into
 specification without calibrating again.
 
 ## Block diagram
@@ -42,9 +42,9 @@ specification without calibrating again.
 | lna_bias | ip/lna_bias.spice | constant-gm reference with start-up, core biases, power-down clamps |
 | cal_dac | ip/cal_dac.spice | 5-bit current-steering DAC and the mirror diode of vg_src with its filter |
 | cal_replica | ip/cal_replica.spice | quarter-scale replica, switched sinks, R_ref, sampling switch and hold capacitor |
-| cal_comparator | ip/cal_comparator.spice | sampled double-tail comparator (lvt pfet preamplifier and latch) with an SR latch |
+| cal_comparator | ip/cal_comparator.spice | StrongARM latch with an SR latch, behind two auto-zeroed pfet_01v8_lvt preamplifier stages |
 | cal_sar | rtl/cal_sar.sv | clock gate, search and code registers |
-| tabard_lna | ip/tabard_lna.spice | top level: connections and the kit buffers between logic and analog |
+| tabard_lna | ip/tabard_lna.spice | top level: connections, and the kit buffers that receive en, rst_n and cal_start and drive the analog from the logic |
 
 ## Ports
 
@@ -100,8 +100,9 @@ Rows not met are listed with their reasons in signoff/pending, which CI prints.
 The project needs `signoff`, the sign-off command installed on the machine, which runs the benches at every
 corner and holds each figure to the specification's limits in signoff/tabard_lna.limits.toml. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim and Icarus's ivlng, Icarus
-Verilog, Yosys with read_slang, the sky130A kit under PDK_ROOT, and Python 3 with numpy, scipy, scikit-rf, pytest
-and matplotlib (`make venv` makes .venv with them).
+Verilog, Yosys with read_slang, Magic, netgen and KLayout for the drawn core (run by signoff), the sky130A kit under
+PDK_ROOT, and Python 3 with numpy, scipy, scikit-rf, pytest, matplotlib and gdstk (`make venv` makes .venv with
+them).
 
 Run the amplifier at typical and print its figures (calibration, S-parameters, noise, power, wake):
 
@@ -111,6 +112,12 @@ Run the tests (what CI runs: build, unit tests, `signoff run` on every configura
 
     make venv check
 
+`make gds` draws lna_core (build/lna_core.gds, not committed) and `make layout-png` its picture. `make s11-sweep`
+writes doc/s11_sweep.rst, S11 against the held code at the four corners beside the code that the calibration
+finds, and `make noise-breakdown CORNER=tt` prints F - 1 by device. `make crossings` runs the lna, comparator and
+startup benches once at the crossings of the specification's ranges (tools/crossings.toml) and writes
+doc/crossings.rst.
+
 `make sizes` makes the gm/ID tables in build/gmid from the kit's models and prints the sizes of lna_core from the
 cancelling condition. `signoff sim signoff/tabard_lna.toml BENCH --corner tt --samples 0` runs one bench at one
 corner while designing.
@@ -119,12 +126,14 @@ corner while designing.
 
 | Bench | Kind | Prints |
 |---|---|---|
-| lna | command, benches/lna.py | calibration transient with cal_sar in d_cosim, then .sp and .noise at the chosen code: cal_cycles, s21_min_db, nf_max_db, nf_1g_db, s11_max_db, s11_precal_max_db, power_mw, rin_1g_ohm, replica_margin_mv and sat_*_mv |
-| wake | deck, benches/wake.sp | reset with en high, calibration, sleep from the long-sleep port levels, wake with a 1 GHz tone: gain_db, settle_ns |
-| powerdown | deck, benches/powerdown.sp | gate-level cal_sar on transistors with the clock running: current_ua, drift_ua |
+| lna | command, benches/lna.py | calibration transient with cal_sar in d_cosim, then .sp and .noise at the chosen code: cal_cycles, code, s21_min_db, nf_max_db, nf_1g_db, s11_max_db, s11_precal_max_db, power_mw, rin_1g_ohm, replica_margin_mv, sat_*_mv of the signal devices and of the vb_cg and vb_sf sources |
+| wake | deck, benches/wake.sp | starts from the operating point with en low (the long-sleep state of its corner), en rises at 10 ns before reset ends, calibration, sleep, wake with a 1 GHz tone: gain_db, settle_ns, sleep_rf_in_mv, sleep_rf_out_mv |
+| powerdown | deck, benches/powerdown.sp | calibration by the gate-level cal_sar on transistors (reltol 1e-5), then sleep with the clock running: current_ua, drift_ua, code |
 | stability | command, benches/stability.py | mu_min over all 32 codes from 10 MHz to 10 GHz |
 | startup | deck, benches/startup.sp | settle_ns of the reference current after a supply ramp and after an enable edge |
-| sleep | deck, benches/sleep.sp | port levels that a long sleep leaves, for the wake bench |
+| comparator | deck, benches/comparator.sp | cal_comparator behind a copy of the replica's switch and hold capacitor: offset_mv by bisection, decide_ns at plus and minus 0.1 mV |
+| noise | command, benches/noise.py | F - 1 of each device at 0.3, 1 and 2.5 GHz at the calibrated code |
+| s11_sweep | command, benches/s11_sweep.py | greatest S11 over the band and input resistance at each held code, best_code |
 
 The noise figure is from .noise with the port source as input; ngspice's port sources are noiseless, so the
 input-referred noise is the two-port's own and NF = 1 + v_n^2 / (4 k 290 K 50 ohm). tests/ checks this against a
