@@ -317,7 +317,7 @@ def build(name):
     cs_ring_top = column_top
     y_cas = cs_ring_top - RING - 0.3 - 1.0 - dev["m_cas"]["finger_width"]
     y_cs = y_cas - gap - dev["m_cs"]["finger_width"]
-    m_cas = mos_row(d, x_cs, y_cas, dev["m_cas"], reach=0.6)
+    m_cas = mos_row(d, x_cs, y_cas, dev["m_cas"], bus=1.0, reach=0.45)
     m_cs = mos_row(d, x_cs, y_cs, dev["m_cs"])
     cs_ring = ring(d, grow(union(m_cs["outline"], m_cas["outline"]), 0.3))
 
@@ -415,7 +415,7 @@ def build(name):
     d.label("m3", "vss", vss_straps[len(vss_straps) // 2])
     straps(d, sx0, sx1, landing(m_cs["drain"])[1], landing(m_cas["source"])[3], CURRENT["cs"],
            [landing(m_cs["drain"]), landing(m_cas["source"])])
-    straps(d, sx0, sx1, landing(m_cas["drain"])[1], z_bus[1], CURRENT["cs"], [landing(m_cas["drain"])])
+    z_straps = straps(d, sx0, sx1, landing(m_cas["drain"])[1], z_bus[1], CURRENT["cs"], [landing(m_cas["drain"])])
 
     # cs gate to the bottom plate of c_cs and to r_b1
     g = m_cs["gate"]
@@ -451,6 +451,7 @@ def build(name):
     d.label("m4", "rf_in", hub)
 
     # load array: top heads to vdda, bottom heads to the y or z bus, dummies to the ring
+    z_drops = []
     for kind, (bottom, top) in zip(order, heads):
         if kind == "dummy":
             for head in (bottom, top):
@@ -467,7 +468,7 @@ def build(name):
             d.box("m2", centre - half, y_bus[0], centre + half, bottom[3])
         else:
             d.stack(bottom, "m1", "m3")
-            d.box("m3", centre - half, z_bus[0], centre + half, bottom[3])
+            z_drops.append(d.box("m3", centre - half, z_bus[0], centre + half, bottom[3]))
     d.stack(vdda_band, "m3", "m4")
     d.label("m4", "vdda", vdda_band)
 
@@ -480,10 +481,13 @@ def build(name):
     d.stack(y_drop, "m2", "m4")
     d.box("m4", y_drop[0], c_sk["top"][3] - 1.0, y_drop[2], y_drop[3])
 
-    # z bus: met3 and met4 wide over the cs column, met4 on to the top plate of c_sf
+    # z bus: met4 wide over the cs column, then on to the top plate of c_sf
     z_kinds = [heads[k][0] for k, kind in enumerate(order) if kind == "z"]
-    z_rect = (min(min(h[0] for h in z_kinds), sx0) + 0.5, z_bus[0], max(h[2] for h in z_kinds) - 0.5, z_bus[1])
-    d.stack(z_rect, "m3", "m4")
+    z_rect = (min(min(h[0] for h in z_kinds) + 0.5, z_straps[0][0]), z_bus[0], max(h[2] for h in z_kinds) - 0.5, z_bus[1])
+    # met4 alone keeps the bus further from the substrate and from the y bus below it
+    d.rect("m4", z_rect)
+    for drop in z_drops + z_straps:
+        d.cuts("via3", (max(drop[0], z_rect[0]), z_bus[0], min(drop[2], z_rect[2]), z_bus[1]), 0.2, 0.4, 0.095)
     z_end = c_sf["top"][0] + 1.0
     d.box("m4", z_rect[2] - 1.0, z_bus[1] - 0.6, z_end + 0.6, z_bus[1])
     d.box("m4", z_end, c_sf["top"][3] - 1.0, z_end + 0.6, z_bus[1])
