@@ -475,6 +475,12 @@ def build(name):
     # y bus: wide up to m_cg, narrow on to the top plate of c_sk
     y_kinds = [heads[k][0] for k, kind in enumerate(order) if kind == "y"]
     y_left = min(h[0] for h in y_kinds) + 0.5
+    # the bus left of the last y strip carries only the strips to its left
+    if len(y_kinds) > 1:
+        share = CURRENT["cg"] * (len(y_kinds) - 1) / len(y_kinds) * UM_PER_MA
+        last = (y_kinds[-1][0] + y_kinds[-1][2]) / 2
+        d.box("m2", y_left, y_bus[0], last, y_bus[0] + share)
+        y_left = last - 1.0
     d.box("m2", y_left, y_bus[0], max(max(h[2] for h in y_kinds), m_cg["gate"][2]), y_bus[1])
     y_drop = (c_sk["top"][0] + 1.0, y_bus[0], c_sk["top"][0] + 1.6, y_bus[0] + 0.6)
     d.box("m2", m_cg["gate"][2] - 1.0, y_bus[0], y_drop[2], y_drop[3])
