@@ -28,6 +28,44 @@ change on M_cg took x to y from 31.9 to 15.1 fF but made S11 worse, -8.18 instea
 instead of -7.43 dB at fast_hot: y follows x in phase with a gain of about six, so the current through that
 capacitance flows into x, as from a negative capacitance. M_cg keeps its full strips.
 
+At the current sizes
+--------------------
+
+After the resize to the current circuit (M_cg at 32 fingers, M_cs and M_cas at 72), the sums are printed by
+`.venv/bin/python layout/node_caps.py` from the netlist of `signoff run signoff/lna_core.toml -j 2`. Besides the
+MIM plates, the sum for x leaves out its part to y and the sum for y its part to x, which is M_cg's own finger
+wiring and helps the match. The sum for gcs leaves out its part to vss, most of which is the bottom plate of C_cs.
+
+====  ===========  =========  ======  ===========================================
+Node  Before (fF)  Now (fF)   Target  Largest parts now (fF)
+====  ===========  =========  ======  ===========================================
+x     34.4         34.4       30      vss 17.0, sdeg 9.2, vg_src 4.7, vb_cg 3.4
+gcs   8.8          8.7        5       d 7.6, vb_cas 0.7, z 0.4
+y     36.0         31.7       20      vss 22.0, z 5.1, vb_cg 4.2
+z     82.8         67.5       40      vss 31.1, d 23.3, vb_cas 6.4, y 5.1
+====  ===========  =========  ======  ===========================================
+
+M_cas now has narrow met2 buses at the ends of its strips, 1 um high, and met1 over 45% of each strip, which took
+z to d from 34.4 to 23.3 fF. The z bus is drawn on met4 alone, with via3 down to the met3 of each drop and strap,
+and the y bus left of the last y strip is only as wide as the current of the strips to its left. Together these
+took z to y from 8.9 to 5.1 fF. The wiring at x and gcs is unchanged.
+
+The amplifier was run at slow_hot on each drawing (`signoff sim signoff/tabard_lna.toml lna s11_sweep --corner
+slow_hot --samples 0 -j 2`).
+
+==========================  ===========  ==================  ==============
+Figure at slow_hot          Before       M_cas and z bus     y bus
+==========================  ===========  ==================  ==============
+S11, greatest in band (dB)  -7.599       -7.597              -7.589
+S11 at the best code (dB)   -7.654       -7.652              -7.643
+NF, greatest in band (dB)   5.166        5.160               5.155
+S21, least in band (dB)     10.70        10.75               10.81
+==========================  ===========  ==================  ==============
+
+The smaller capacitance at y and z lifts the least S21 and lowers the greatest NF a little, but the input match is
+set by x, which these steps leave as it was, so S11 still misses its -8 dB limit at slow_hot. At about 0.07 dB of S11
+for each 10 fF at x, the 0.4 dB still missing would take some 60 fF off x, more than all of its wiring outside M_cg.
+
 The lna bench was run on the extracted core (`signoff sim signoff/tabard_lna.toml lna --corner tt,fast_hot
 --samples 0 -j 2`, on a copy of the project whose bench left out the saturation probes of the core) and on the
 schematic without estimated wire loads (the same command with --schematic, one corner at a time).
