@@ -11,3 +11,15 @@ R_ref was raised to about 210 ohm and the replica's fixed load lowered to keep 7
 balances near 55 ohm. `signoff sim signoff/tabard_lna.toml lna --corner tt`
 then chose code 13 with S11 of -8.10 dB, with the core of that time. The target follows the input
 capacitance and has to be derived again whenever lna_core changes.
+
+Balance against the code of least S11
+-------------------------------------
+
+With the drawn core and the auto-zeroed comparator, the held-code sweep (`make s11-sweep`) put the code of least
+S11 near 19 at tt, 20 at slow_hot, 26 at slow_cold and 10 at fast_hot, while R_ref of 246 ohm balanced at 9, 10, 7
+and 17. The codes move the wrong way between the corners: at fast_hot the input resistance falls by only 7 ohm over
+the whole range, because m_cg loses output resistance as y falls, and the replica's balance there moves far for a
+small change of R_ref (code 17 at 246 ohm, 31 at 225 ohm). R_ref is now 239 ohm, which balanced at 11, 13, 9 and
+22 (`signoff sim signoff/tabard_lna.toml lna --corner tt,slow_hot,slow_cold,fast_hot --samples 0`), where S11
+meets its row at every corner without mismatch but with less than 0.3 dB to spare at slow_hot and fast_hot. A
+replica that follows the input resistance at fast_hot is the fix still open.

@@ -13,3 +13,7 @@ latch, so the pair's own mismatch dominates. It decided +-0.5 mV correctly at al
 0.85 V within 10.1 ns, with 0.54 mV offset sigma over 12 seeds at tt. These figures are from the comparator's own scratch benches. In `signoff sim signoff/tabard_lna.toml lna` the search then ended at
 code 8 at slow_cold, and the codes of the 10 mismatch samples at tt spread with a sigma of 2.6. The row cal_range
 keeps the search inside the code range at every corner.
+
+The double-tail comparator was later replaced by a StrongARM latch behind two auto-zeroed pfet_01v8_lvt stages,
+which keeps the lvt pair's common-mode range and stores the offset instead of relying on the pair's area (see the
+note on comparator offset storage).
