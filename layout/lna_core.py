@@ -492,8 +492,16 @@ def build(name):
     z_rect = (min(min(h[0] for h in z_kinds) + 0.5, z_straps[0][0]), z_bus[0], max(h[2] for h in z_kinds) - 0.5, z_bus[1])
     # met4 alone keeps the bus further from the substrate and from the y bus below it
     d.rect("m4", z_rect)
-    for drop in z_drops + z_straps:
-        d.cuts("via3", (max(drop[0], z_rect[0]), z_bus[0], min(drop[2], z_rect[2]), z_bus[1]), 0.2, 0.4, 0.095)
+    # a strap and a drop may overlap, so their spans are merged before the cuts go in
+    spans = sorted((max(drop[0], z_rect[0]), min(drop[2], z_rect[2])) for drop in z_drops + z_straps)
+    merged = [list(spans[0])]
+    for x0, x1 in spans[1:]:
+        if x0 <= merged[-1][1] + 0.2:
+            merged[-1][1] = max(merged[-1][1], x1)
+        else:
+            merged.append([x0, x1])
+    for x0, x1 in merged:
+        d.cuts("via3", (x0, z_bus[0], x1, z_bus[1]), 0.2, 0.4, 0.095)
     z_end = c_sf["top"][0] + 1.0
     d.box("m4", z_rect[2] - 1.0, z_bus[1] - 0.6, z_end + 0.6, z_bus[1])
     d.box("m4", z_end, c_sf["top"][3] - 1.0, z_end + 0.6, z_bus[1])
