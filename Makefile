@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIGNOFF_FLAGS ?=
 # every configuration, then the pending list; fails if any run failed
 RUN_SIGNOFF = status=0; for config in $(CONFIGS); do signoff run $(SIGNOFF_FLAGS) $$config || status=1; done; \
-	$(MAKE) -s pending; exit $$status
+	$(AFTER_SIGNOFF) $(MAKE) -s pending; exit $$status
 
 .PHONY: all venv rtl synth gmid gds layout-png sizes test typical s11-sweep noise-breakdown crossings signoff pending check clean
 
@@ -82,6 +82,8 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# the calibrated codes of the mismatch run are printed as well
+check: AFTER_SIGNOFF = $(PYTHON) tools/sweep_tables.py codes build/signoff/tabard_lna || status=1;
 check: all
 	$(PYTHON) -m pytest -q tests
 	$(RUN_SIGNOFF)

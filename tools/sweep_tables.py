@@ -1,4 +1,5 @@
-"""Tables of the held-code S11 sweep and of the noise breakdown, from a `signoff sim` folder."""
+"""Tables of the held-code S11 sweep, the noise breakdown, the crossings and the calibrated codes, from a
+`signoff sim` or `signoff run` folder."""
 
 import argparse
 import sys
@@ -23,9 +24,10 @@ def s11_table(folder, corners, command):
     found = {corner: int(bench.printed(log(folder, "lna", corner), "code")) for corner in corners}
     best = {corner: int(bench.printed(sweeps[corner], "best_code")) for corner in corners}
     lines = ["S11 against the held code", "=========================", "",
-             f"Written by tools/sweep_tables.py from `{command}`, on schematic netlists. Each cell is the",
-             "greatest S11 over 0.3 to 2.5 GHz in dB, with the input resistance at 1 GHz in ohm. The code that the",
-             "calibration found in the same run is marked with C, and the code of least S11 with B.", "",
+             f"Written by tools/sweep_tables.py from `{command}`, with lna_core extracted from its drawn layout",
+             "and the other blocks from their schematics. Each cell is the greatest S11 over 0.3 to 2.5 GHz in dB,",
+             "with the input resistance at 1 GHz in ohm. The code that the calibration found in the same run is",
+             "marked with C, and the code of least S11 with B.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Code"]
     lines += [f"     - {corner}" for corner in corners]
     for code in CODES:
@@ -56,7 +58,7 @@ def noise_table(folder, corner):
     return "\n".join(lines) + "\n"
 
 
-CROSSING_FIGURES = {"lna": ("code", "s21_min_db", "nf_max_db", "s11_max_db", "sat_min_mv", "replica_margin_mv"),
+CROSSING_FIGURES = {"lna": ("code", "s21_min_db", "nf_max_db", "s11_max_db", "power_mw", "sat_min_mv", "replica_margin_mv"),
                     "comparator": ("offset_mv", "decide_ns"), "startup": ("settle_ns",)}
 
 
@@ -94,9 +96,23 @@ def crossings_table(folder, corners, command):
     return "\n".join(lines) + "\n"
 
 
+def code_spread(folder, corners):
+    """The calibrated code of each corner and of its mismatch samples, from the lna bench's logs."""
+    lines = ["calibrated code of the lna bench, nominal and over the mismatch samples:"]
+    for corner in corners:
+        nominal = int(bench.printed(log(folder, "lna", corner), "code"))
+        runs = sorted(Path(folder, "spec", "lna").glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+        codes = [int(bench.printed(log(folder, "lna", run.name), "code")) for run in runs]
+        if not codes:
+            raise bench.BenchError(f"no mismatch sample of the lna bench at {corner} in {folder}")
+        lines.append(f"  {corner}: nominal {nominal}, {len(codes)} samples from {min(codes)} to {max(codes)}: "
+                     + " ".join(str(code) for code in codes))
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=("s11", "noise", "crossings"))
+    parser.add_argument("kind", choices=("s11", "noise", "crossings", "codes"))
     parser.add_argument("folder")
     parser.add_argument("--corners", default="tt,slow_hot,slow_cold,fast_hot")
     parser.add_argument("--command", default="make s11-sweep")
@@ -104,6 +120,8 @@ def main():
     corners = arguments.corners.split(",")
     if arguments.kind == "crossings":
         sys.stdout.write(crossings_table(arguments.folder, corners, arguments.command))
+    elif arguments.kind == "codes":
+        sys.stdout.write(code_spread(arguments.folder, corners))
     elif arguments.kind == "s11":
         sys.stdout.write(s11_table(arguments.folder, corners, arguments.command))
     else:

@@ -23,3 +23,14 @@ small change of R_ref (code 17 at 246 ohm, 31 at 225 ohm). R_ref is now 239 ohm,
 22 (`signoff sim signoff/tabard_lna.toml lna --corner tt,slow_hot,slow_cold,fast_hot --samples 0`), where S11
 meets its row at every corner without mismatch but with less than 0.3 dB to spare at slow_hot and fast_hot. A
 replica that follows the input resistance at fast_hot is the fix still open.
+
+Code spread and solver tolerance
+--------------------------------
+
+Over the 20 mismatch samples of each corner in `signoff run signoff/tabard_lna.toml`, the calibrated code
+ranged from 9 to 12 at tt (nominal 11), 11 to 15 at slow_hot (13), 6 to 11 at slow_cold (9) and 18 to 24 at
+fast_hot (22). `make check` prints this spread after each run with `tools/sweep_tables.py codes`.
+
+The calibration transient of the lna bench at tt, taken from the run of `make s11-sweep` with `.options
+reltol=1e-5` added and run by ngspice with the start-up file that signoff writes, ended at code 11, the same code
+as at the default tolerance, in 148 s of one core.

@@ -21,3 +21,4 @@ Each note records a failure met while building the amplifier, its cause and its 
    long_sleep_state
    gate_level_search
    comparator_offset
+   crossings
