@@ -1,6 +1,5 @@
 """Code held through the power-down bench's sleep, after the calibration that precedes it."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -33,10 +32,8 @@ def measure(table, vdd):
 
 
 def main():
-    if not os.environ.get("SIGNOFF_VDD"):
-        raise ValueError("run this bench through signoff: SIGNOFF_VDD not set")
-    table = wrdata.read(Path(os.environ.get("SIGNOFF_DIR", ".")) / "powerdown.txt")
-    print(f"code = {measure(table, float(os.environ['SIGNOFF_VDD']))}")
+    table, vdd = wrdata.bench_record("powerdown.txt")
+    print(f"code = {measure(table, vdd)}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Settling of the bias reference current after the supply ramp and after the enable edge."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -30,10 +29,8 @@ def measure(table, vdd):
 
 
 def main():
-    if not os.environ.get("SIGNOFF_VDD"):
-        raise ValueError("run this bench through signoff: SIGNOFF_VDD not set")
-    table = wrdata.read(Path(os.environ.get("SIGNOFF_DIR", ".")) / "startup.txt")
-    values = measure(table, float(os.environ["SIGNOFF_VDD"]))
+    table, vdd = wrdata.bench_record("startup.txt")
+    values = measure(table, vdd)
     for name in ("ramp", "enable"):
         print(f"{name}_reference_ua = {values[f'{name}_reference_ua']:.4f}")
         print(f"{name}_settle_ns = {values[f'{name}_settle_ns']:.3f}")

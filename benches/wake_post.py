@@ -1,6 +1,5 @@
 """Gain at 1 GHz after the wake and its settling time, from the wake bench's transient."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -27,10 +26,8 @@ def measure(table, vdd):
 
 
 def main():
-    if not os.environ.get("SIGNOFF_VDD"):
-        raise ValueError("run this bench through signoff: SIGNOFF_VDD not set")
-    table = wrdata.read(Path(os.environ.get("SIGNOFF_DIR", ".")) / "wake.txt")
-    final, settle = measure(table, float(os.environ["SIGNOFF_VDD"]))
+    table, vdd = wrdata.bench_record("wake.txt")
+    final, settle = measure(table, vdd)
     print(f"gain_db = {final:.4f}")
     print(f"settle_ns = {settle * 1e9:.3f}")
 

@@ -167,7 +167,8 @@ findings A1 to A10 and the state of each are below.
      - One code moved the comparator input by 0.41 mV against 0.54 mV of offset sigma.
      - high
      - a comparator with two auto-zeroed preamplifier stages: 0.10 mV sigma at tt, 0.18 mV at fast_hot
-       against 0.65 mV a code (held-code operating points of the replica at tt). The reltol 1e-5 run is not made.
+       against 0.65 mV a code (held-code operating points of the replica at tt). At reltol 1e-5 the lna bench
+       found code 11 at tt, as at the default tolerance.
      - comparator_offset and comparator_decide rows; code spread of s11_mismatch
    * - A3
      - The wake bench started every corner from the tt long-sleep levels.
@@ -208,7 +209,9 @@ findings A1 to A10 and the state of each are below.
    * - A10
      - Least mu 1.07 on the schematic; crossings not run.
      - medium
-     - stability is simulated on the drawn core; the crossings configuration tools/crossings.toml.
+     - stability is simulated on the drawn core (least mu 1.069 at fast_hot); the crossings run from
+       tools/crossings.toml. With low passives at 1.62 V and 85 C the search reaches code 31 and M_src leaves
+       saturation; open.
      - stability row; `make crossings`, recorded in doc/crossings.rst
 
 Review of the changed plan

@@ -1,6 +1,7 @@
 """Tables that ngspice's wrdata writes with wr_singlescale and wr_vecnames set."""
 
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -41,3 +42,11 @@ def read(path, complex_names=()):
 
 def db20(value):
     return 20 * math.log10(abs(value)) if value else -math.inf
+
+
+def bench_record(name):
+    """The table that a deck run by signoff wrote in its folder, and the supply voltage of its corner."""
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not vdd:
+        raise TableError("run this bench through signoff: SIGNOFF_VDD not set")
+    return read(Path(os.environ.get("SIGNOFF_DIR", ".")) / name), float(vdd)
