@@ -74,4 +74,40 @@ with en and clk low at fast_hot drew 0.48 nA from vdda.
 In the amplifier (`signoff sim signoff/tabard_lna.toml lna --corner tt,slow_cold --samples 0`, with the first
 article's core) the search took 26.4 cycles and ended at code 3 at tt and code 4 at slow_cold, against 9 and 8 with
 the double-tail comparator. The new comparator loads held less while the replica steps, so held moves by more of
-the step and the balance lies at a lower code. R_ref must be rederived with this comparator in place.
+the step and the balance lies at a lower code. R_ref was set again for this comparator on the drawn core (239 ohm,
+see the note on the calibration target), where the search ends at code 11 at tt.
+
+Later attempts
+--------------
+
+Three further versions were built on the drawn core and run in the comparator bench
+(`signoff sim signoff/tabard_lna.toml comparator --corner CORNER --samples 0`, and `--samples 20` at tt and
+fast_hot). None of them is kept.
+
+1. Both plates zeroed on live, so that the first stage's switch charge flows into the driven node, with plate
+   switches of 3.36 um and first-stage zeroing switches four times as wide so that the plates settle on live
+   within 25 ns. Every corner then decided right at 0.1 mV (offsets +0.024 to +0.068 mV, 28.6 ns at slow_cold),
+   but the sigma at fast_hot rose to 0.266 mV. Only the inp plate moved at compare, and the step that its switch
+   left reached one gate alone.
+2. A third zeroed stage ahead of the latch, a copy of the second, with the inn plate moved between two identical
+   switches on live so that the plate step reaches both gates in common mode. The gain from the first stage's
+   gates to the latch at firing rose to about 150 at fast_hot. Every corner decided right (offsets +0.021 to
+   +0.050 mV, 28.2 ns at slow_cold), but the sigma was 0.140 mV at tt and 0.174 mV at fast_hot. In a scratch
+   transient of sample 4 at fast_hot, the charge mismatch of the wider first-stage switches stepped the gate
+   difference by 0.17 mV when the first stage stopped zeroing, and the first stage's drains settle onto the
+   second stage's 1 pF through 25 kohm in about 25 ns, while the second stage stops zeroing 1.6 ns later. Nearly
+   all of the step therefore reached the latch.
+3. The same with a second-stage capacitor of 0.25 pF behind a first delay three times as long. On sample 4 the
+   offset fell only from +0.326 to +0.263 mV.
+
+In the amplifier the second version moved the calibration far from the balance that R_ref was set for.
+`signoff sim signoff/tabard_lna.toml lna --corner tt,slow_hot,slow_cold,fast_hot --samples 0` with it ended at
+codes 3, 4, 3 and 7, against 11, 13, 9 and 22 with the two-stage version, and S11 missed its row at slow_hot
+(-7.62 dB) and slow_cold (-7.89 dB). The shift is largest at fast_hot, where the input resistance changes least
+with the code, so no single R_ref brings all four corners back inside the S11 row.
+
+The two-stage version stays. The row comparator_offset is open with 0.182 mV at fast_hot, set by the latch's
+offset over the small gain ahead of it, and comparator_decide with the wrong decision at slow_cold, set by the
+residue of the first stage's switch charge on held. A first stage whose drains settle within the first delay
+step, so that the second stage stores the first stage's switch step, is the next change to try, and R_ref has
+to be set again with whichever version is kept.

@@ -68,32 +68,25 @@ again once en is high.
 
 ## Results
 
-Figures from one `signoff run signoff/tabard_lna.toml`, with the design as committed together with this table,
-on schematic netlists with estimated wire loads, at the corners of the specification: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 85 C, high R and C), slow_cold (ss,
-1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). No layout is extracted yet.
+Figures from one `signoff run signoff/tabard_lna.toml` (the run of `make check`), with the design as committed
+together with this table. lna_core is extracted from its drawn layout (capacitance only) and the other blocks are
+simulated from their schematics, at the corners of the specification: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V,
+85 C, high R and C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
+Where a row has mismatch samples, the worst sample is given.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| gain at 1 GHz after calibration, sleep and wake, transient (function) | 10 dB or more | 14.00 dB | 14.33 dB | 13.22 dB | 13.71 dB | met |
-| least S21, 0.3 to 2.5 GHz | 10 dB or more | 11.78 dB | 11.66 dB | 10.70 dB | 11.78 dB | met |
-| greatest noise figure, 0.3 to 2.5 GHz | 5 dB or less | 5.02 dB | 5.40 dB | 4.30 dB | 5.80 dB | missed |
-| greatest S11 after calibration | -8 dB or less | -9.34 dB | -9.61 dB | -9.70 dB | -8.29 dB | met |
-| greatest S11, 10 mismatch samples at tt | -8 dB or less | -9.16 dB | | | | met |
-| greatest S11 at the reset code (reported) | | -9.06 dB | -9.45 dB | -9.59 dB | -8.34 dB | |
-| calibration time, 20 MHz cycles | 40 or less | 26.4 | 26.4 | 26.4 | 26.4 | met |
-| calibrated code | 1 to 30 | 9 | 6 | 8 | 17 | met |
-| wake, gain within 1 dB of final | 200 ns or less | 95 ns | 142 ns | 170 ns | 57 ns | met |
-| power-down current, clock running | 5 uA or less | | | | 0.47 uA | met |
-| power after calibration | 25 mW or less | 21.6 mW | | | | met |
-| least mu, 10 MHz to 10 GHz, 32 codes, -40 and 85 C | more than 1 | 1.091 | 1.109 | 1.109 | 1.070 | met |
-| bias start-up to 5% | 200 ns or less | 55 ns | 86 ns | 72 ns | 51 ns | met |
-| noise figure at 1 GHz (stretch) | 3.5 dB or less | 4.50 dB | | | | missed |
+ROWS
 | model agreement, logic bench, flow | | | | | | not built |
 
-The curves of doc/lna_curves.png (S21, S11 and noise figure at the four corners, with the band shaded) are drawn
-by `tools/plot_lna.py` from the lna runs of the same `signoff run`.
+`signoff run signoff/lna_core.toml` checks the drawn core on its own: DRC clean, LVS matched, extracted, and its
+gain at 1 GHz from a short bench of the core alone. The curves of doc/lna_curves.png (S21, S11 and noise figure at
+the four corners, with the band shaded) are drawn by `tools/plot_lna.py` from the lna runs of the same `signoff
+run`, and doc/lna_core_layout.png by `make layout-png` from the GDS.
 
-Rows not met are listed with their reasons in signoff/pending, which CI prints.
+Rows not met, and the parts of the specification not built yet, are listed with their reasons in signoff/pending,
+which CI prints. doc/s11_sweep.rst holds S11 against the held code at the four corners, and doc/crossings.rst the
+figures at the crossings of the specification's ranges.
 
 ## Use
 
