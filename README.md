@@ -68,7 +68,7 @@ again once en is high.
 
 ## Results
 
-Figures from one `signoff run signoff/tabard_lna.toml` (the run of `make check`), with the design as committed
+Figures from one `signoff run signoff/tabard_lna.toml -j 7`, with the design as committed
 together with this table. lna_core is extracted from its drawn layout (capacitance only) and the other blocks are
 simulated from their schematics, at the corners of the specification: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V,
 85 C, high R and C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
@@ -76,7 +76,25 @@ Where a row has mismatch samples, the worst sample is given.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-ROWS
+| gain at 1 GHz after calibration, sleep and wake, transient (function) | 10 dB or more | 14.14 dB | 14.24 dB | 13.14 dB | 13.88 dB | met |
+| least S21, 0.3 to 2.5 GHz | 10 dB or more | 11.47 dB | 11.01 dB | 10.10 dB | 11.50 dB | met |
+| greatest noise figure, 0.3 to 2.5 GHz | 5 dB or less | 4.39 dB | 5.18 dB | 3.98 dB | 5.04 dB | missed |
+| greatest S11 after calibration | -8 dB or less | -8.80 dB | -8.08 dB | -8.45 dB | -8.28 dB | met |
+| greatest S11, 20 mismatch samples at each corner | -8 dB or less | -8.76 dB | -8.04 dB | -8.28 dB | -8.13 dB | met |
+| greatest S11 at the reset code (reported) |  | -8.91 dB | -8.12 dB | -8.83 dB | -8.60 dB |  |
+| calibration time, 20 MHz cycles | 40 or less | 26.4 | 26.4 | 26.4 | 26.4 | met |
+| calibrated code | 1 to 30 | 11 | 13 | 9 | 22 | met |
+| wake, gain within 1 dB of final | 200 ns or less | 75 ns | 140 ns | 155 ns | 53 ns | met |
+| power-down current, clock running | 5 uA or less |  |  |  | 0.47 uA | met |
+| power-down current drift over its window | 0.25 uA or less |  |  |  | 0.014 uA | met |
+| power after calibration | 25 mW or less | 22.1 mW |  |  |  | met |
+| least mu, 10 MHz to 10 GHz, 32 codes, -40 and 85 C | 1 or more | 1.091 | 1.111 | 1.111 | 1.069 | met |
+| bias start-up to 5% | 200 ns or less | 55 ns | 86 ns | 73 ns | 50 ns | met |
+| least V_DS - V_dsat of the signal devices | 0 mV or more | 251 mV | 84 mV | 175 mV | 129 mV | met |
+| least V_DS - V_dsat of the replica during the search | 50 mV or more | 516 mV | 399 mV | 652 mV | 318 mV | met |
+| comparator offset, sigma of 20 samples | 0.13 mV or less | 0.103 mV |  |  | 0.182 mV | missed |
+| comparator decision at 0.1 mV, vcm 0.35 and 0.6 V | 40 ns or less | 17.7 ns | 23.9 ns | wrong, 1048 ns | 13.0 ns | missed |
+| noise figure at 1 GHz (stretch) | 3.5 dB or less | 3.90 dB |  |  |  | missed |
 | model agreement, logic bench, flow | | | | | | not built |
 
 `signoff run signoff/lna_core.toml` checks the drawn core on its own: DRC clean, LVS matched, extracted, and its
@@ -101,7 +119,8 @@ Run the amplifier at typical and print its figures (calibration, S-parameters, n
 
     make venv typical
 
-Run the tests (what CI runs: build, unit tests, `signoff run` on every configuration, and the pending list):
+Run the tests (what CI runs: build, unit tests, `signoff run` on every configuration, the calibrated codes of the
+mismatch run, and the pending list):
 
     make venv check
 
