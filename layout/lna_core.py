@@ -496,7 +496,7 @@ def build(name):
     spans = sorted((max(drop[0], z_rect[0]), min(drop[2], z_rect[2])) for drop in z_drops + z_straps)
     merged = [list(spans[0])]
     for x0, x1 in spans[1:]:
-        if x0 <= merged[-1][1] + 0.2:
+        if x0 <= merged[-1][1]:
             merged[-1][1] = max(merged[-1][1], x1)
         else:
             merged.append([x0, x1])
