@@ -11,3 +11,11 @@ via3: two via3 arrays on different offsets overlapped.
 layout/lna_core.py now rounds the offset of every cut array down to the grid, so an enclosure never shrinks, and
 draws each cut layer once over any area: the heads stop at met3 and the band alone carries the via3. The core has
 been clean in both decks since.
+
+Overlapping cut arrays on the z bus
+-----------------------------------
+
+The same fault came back when the z bus moved to met4 alone. Each drop and each strap of the bus got its own via3
+array, and where a strap overlapped a drop the two arrays sat on different offsets. `signoff run
+signoff/lna_core.toml` gave 48 via3.1_b and 32 via3.2 markers. The spans of the drops and straps are now merged
+where they overlap before the cuts go in, and the same run has been clean since.
