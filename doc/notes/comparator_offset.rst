@@ -111,3 +111,34 @@ offset over the small gain ahead of it, and comparator_decide with the wrong dec
 residue of the first stage's switch charge on held. A first stage whose drains settle within the first delay
 step, so that the second stage stores the first stage's switch step, is the next change to try, and R_ref has
 to be set again with whichever version is kept.
+
+Offset storage ahead of the latch
+---------------------------------
+
+Before this attempt the two terms of the spread at fast_hot were measured on the two-stage version. In each of
+the 20 samples of `signoff sim signoff/tabard_lna.toml comparator --corner fast_hot --samples 20`, the second
+stage's drain difference was read at the fire edge with live minus held at 0 and 0.1 mV. The gain from the input
+to the drains was 26.8 (sigma 0.7). Referred to the input, the latch's threshold had a sigma of 0.209 mV and the
+drain difference at zero input a sigma of 0.119 mV. A 5 mV gate offset on one latch input device, with no
+mismatch, moved the offset by 0.244 mV, so the latch sees an effective gain of 20.5. The same offset on one
+cross-coupled pfet moved it by 0.020 mV and on one cross-coupled nfet by 0.012 mV. On one second-stage input
+device it moved the offset by 0.151 mV, because the unity-gain zeroing leaves the second stage's own offset at its
+drains. The latch's input pair (4 um2) and the second stage's input pair therefore set the spread.
+
+A pre-latch stage was added behind the second stage, a pfet_01v8_lvt pair of 8/0.5 um on a 15.5 kohm tail into
+20 kohm loads, coupled to the latch's input pair through 0.5 pF capacitors whose latch side was held at vss by
+small nfets until the second stage stopped zeroing. With no mismatch at fast_hot the latch's input device then
+moved the offset by 0.083 mV for 5 mV (an effective gain of 60) and the second stage's input device by 0.032 mV.
+The stage's gain was 2.3. A first version with 8/0.35 um devices and 30 kohm loads sat close to triode and gained
+only 1.75.
+
+The same run with 20 samples gave a sigma of 0.178 mV at fast_hot, and no better than before. The offset
+without mismatch rose from +0.030 to +0.084 mV at vcm 0.6 V, and the decision took 12.5 ns. With the latch's gates
+held at vss, its input pair runs at a large overdrive and the cross-coupled pfets' mismatch reaches the decision
+far more strongly. A 5 mV offset on one of them now moved the offset by 0.037 mV, 0.46 times as much as on the
+input device, against 0.08 times before. In sample 3 (+0.384 mV) the latch needed about 17 mV at its gates.
+The storage also makes the drift of the second stage's drains after it stops zeroing, 2.3 mV at fast_hot without
+mismatch, a systematic offset. The version was not kept.
+
+Holding the latch's gates at a reference near the second stage's drain level, so that the input pair keeps its
+present overdrive, and larger cross-coupled pfets are the next changes to try with this storage.
