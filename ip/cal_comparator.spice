@@ -110,20 +110,24 @@ xload1_p drain1_n vss vss sky130_fd_pr__res_high_po w=0.69 l=53 $ 25 kohm, drain
 xload1_n drain1_p vss vss sky130_fd_pr__res_high_po w=0.69 l=53 $ 25 kohm, drains near 1.15 V at tt
 
 * The zeroing switches are lvt transmission gates, because the drains sit from
-* 0.95 V (ss, -40 C, 1.62 V) to 1.5 V (ff, 85 C, 1.98 V), where a standard pfet
+* 0.88 V (ss, -40 C, 1.62 V) to 1.53 V (ff, 85 C, 1.98 V), where a standard pfet
 * alone was near cut-off at the low end and the loop had not settled in 150 ns.
-xzero1_p_p gate1_p clk_buffered drain1_n supply1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ zeroing loop settles within 25 ns of a replica step
-xzero1_p_n gate1_p clk_n drain1_n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ zeroing loop settles within 25 ns of a replica step
-xzero1_n_p gate1_n clk_buffered drain1_p supply1 sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xzero1_p_p
-xzero1_n_n gate1_n clk_n drain1_p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches xzero1_p_n
+* Each pfet sits in its own n-well tied to its gate node. With the well on
+* supply1 the body effect left the loop unsettled at ss, -40 C when clk rose,
+* and the current it still drew through held stepped held as it stopped.
+xzero1_p_p gate1_p clk_buffered drain1_n gate1_p sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ zeroing loop settles within 25 ns of a replica step
+xzero1_p_n gate1_p clk_n drain1_n vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ zeroing loop settles within 25 ns of a replica step
+xzero1_n_p gate1_n clk_buffered drain1_p gate1_n sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xzero1_p_p
+xzero1_n_n gate1_n clk_n drain1_p vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ matches xzero1_p_n
 
 * The switches' channel charge lands on both gates alike and, through the
 * capacitors, on inp, which floats. Half-size dummies, clocked the other way
-* and a gate later than the switches, take most of it back.
-xdummy1_p_p gate1_p clk_late_n gate1_p supply1 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of xzero1_p_p
-xdummy1_p_n gate1_p clk_buffered gate1_p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half of xzero1_p_n
-xdummy1_n_p gate1_n clk_late_n gate1_n supply1 sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of xzero1_n_p
-xdummy1_n_n gate1_n clk_buffered gate1_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half of xzero1_n_n
+* and a gate later than the switches, take most of it back. The pfet dummies
+* share the wells of their switches.
+xdummy1_p_p gate1_p clk_late_n gate1_p gate1_p sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of xzero1_p_p
+xdummy1_p_n gate1_p clk_buffered gate1_p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half of xzero1_p_n
+xdummy1_n_p gate1_n clk_late_n gate1_n gate1_n sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of xzero1_n_p
+xdummy1_n_n gate1_n clk_buffered gate1_n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half of xzero1_n_n
 
 * second stage
 * It stops zeroing after the first stage, so it also stores what the first
