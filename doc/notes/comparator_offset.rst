@@ -111,3 +111,58 @@ offset over the small gain ahead of it, and comparator_decide with the wrong dec
 residue of the first stage's switch charge on held. A first stage whose drains settle within the first delay
 step, so that the second stage stores the first stage's switch step, is the next change to try, and R_ref has
 to be set again with whichever version is kept.
+
+Zeroing loop settling at slow_cold
+----------------------------------
+
+The offset at slow_cold did not come from the switch charge. In a scratch transient of the bench's first cycle
+with no replica step, the first stage's switches moved held by only -3.6 uV at slow_cold between 1 ns before clk
+rose and the latch firing. With the replica step 25 ns before clk, held moved by -111 uV over the same span. At
+ss, -40 C the zeroing loop settles with a time constant of about 10 ns, because the drains sit at 0.88 V, where
+both halves of the transmission gate suffer body effect. When clk rose the loop still drew about 0.6 uA through
+the input capacitors and held, and that current dropped 0.13 mV across the replica's 225 ohm reference
+resistance. Held stepped down by the drop when the first stage stopped zeroing. The offset is therefore set by
+how far the loop has settled when clk rises, and it grows when the replica step comes later.
+
+The attempts below were judged first by held's change in that scratch transient (vcm 0.6 unless given), which
+tracked the bench's offset within about 15 uV, and the kept one by the comparator bench.
+
+1. Wider zeroing pfets with half-size dummies. At 2 um held moved by +1.7 uV at tt, -25 uV at slow_hot, -64 uV at
+   slow_cold and +78 uV at fast_hot, and at 3 um by +37, +2, -46 and +157 uV. The loop settled faster, but the
+   dummies took back less than the wider pfets left on the gates, so the residue grew at tt and fast_hot.
+   Clocking the dummies two and three gates after the switches changed held by less than 2 uV, so the residue is
+   set by how the pfet's charge divides, not by the dummies' timing.
+2. Each zeroing pfet and its dummy in an n-well tied to its gate node, at the old widths. Without body effect the
+   pfet conducts more at the low end, and the drift of held in the 5 ns before clk at slow_cold fell from 139 to
+   84 uV. Held moved by +4 and +22 uV at tt (vcm 0.35 and 0.6), -28 and -19 uV at slow_hot, -17 and -12 uV at
+   slow_cold, and +1 and +45 uV at fast_hot, where the pfet's charge left on the gates was now too large.
+3. The wells of the second attempt with zeroing nfets of 1.68 um and their half-size dummies of 0.84 um. The
+   wider nfets speed the loop further and put back electrons, which cancels the pfet residue at fast_hot. Held
+   moved by -38 to +19 uV over the four corners and both common modes in the scratch transient, and this version
+   is kept.
+
+The wells add only their junction to the substrate to each gate node. A scratch transient of the comparator
+alone at ff, 1.98 V, 85 C with en and clk low drew 0.67 nA from vdda.
+
+From `signoff sim signoff/tabard_lna.toml comparator --corner tt,slow_hot,slow_cold,fast_hot --samples 0` on the
+schematic:
+
+========== ============= ============= =============== ===============
+Corner     Offset 0.6 V  Offset 0.35 V Decision 0.6 V  Decision 0.35 V
+           (mV)          (mV)          (ns)            (ns)
+========== ============= ============= =============== ===============
+tt         +0.024        +0.001        17.7            17.7
+slow_hot   -0.013        -0.023        23.8            23.8
+slow_cold  -0.009        -0.009        28.9            28.9
+fast_hot   +0.035        -0.015        13.0            13.0
+========== ============= ============= =============== ===============
+
+Every decision at 0.1 mV was right, so the row comparator_decide is met at all four corners.
+
+Over 20 mismatch samples (`--corner tt,fast_hot --samples 20 --at vcm=0.6`) the offset has a sigma of 0.108 mV
+and a mean of +0.026 mV at tt, and a sigma of 0.173 mV and a mean of +0.064 mV at fast_hot, against 0.103 and
+0.182 mV before. The row comparator_offset stays open at fast_hot, where the latch's offset sets the spread.
+
+The load on held is nearly unchanged. In the scratch transient with the replica step 45 ns before clk, held
+settled 1.6 uV lower at tt and 31 uV lower at slow_cold than with the old switches, out of a 36 mV step. Part of
+the difference at slow_cold is the old loop's settling that was still left after 45 ns.
