@@ -22,15 +22,17 @@ xgate_off sink_gate rep_en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=
 * R_ref is the top of the replica load, so the step current that moves live
 * also moves reference, with no mirror between them. Held follows reference
 * through the hold capacitor, so vdda must stay quiet from sample to compare.
-* R_ref is two 478 ohm strips, 239 ohm, with 781 ohm in all above the replica. Its value sets
-* where the search balances, and it is chosen from the held-code sweep of S11 at the four corners.
-* A higher code lowers the input resistance only slowly at fast_hot, because m_cg loses output
-* resistance as y falls, so S11 at 2.5 GHz gets worse above the balance there.
-* The load is smaller than 4 R_cg to keep the replica saturated at slow_hot up to code 31 in phase B.
-xref_a vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=7.15 $ widest strip, head below a third of the total
-xref_b vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=7.15 $ pair halves the mismatch
-xload reference drain vss sky130_fd_pr__res_high_po w=2.85 l=3.5 $ brings the load to 781 ohm
-xreplica drain vb_cg live vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.25 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ quarter of m_cg, 7 of 28 fingers
+* The replica is a whole copy of m_cg at a quarter of its current, and its load is kept small. At that
+* density the replica's resistance follows the code of least S11 across the corners more closely than
+* a quarter-size copy does, and a small load leaves its r_o term out of the reading.
+* The search balances near r_rep = 0.9 R_ref, because the hold capacitor couples about 0.9 of the
+* reference step onto held.
+xref_a vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=8.2 $ four strips, 134 ohm
+xref_b vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=8.2
+xref_c vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=8.2
+xref_d vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=8.2
+xload reference drain vss sky130_fd_pr__res_high_po w=5.73 l=1 $ 131 ohm
+xreplica drain vb_cg live vss sky130_fd_pr__nfet_01v8_lvt w=112 l=0.25 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7 $ m_cg's 28 fingers
 
 * sinks
 xsink_base live sink_gate base_source vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.5 nf=8 ad=1.856 as=2.32 pd=15.12 ps=18.9 $ 8 M_src fingers, (1 - d) I_r
