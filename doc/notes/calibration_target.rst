@@ -140,11 +140,11 @@ code 13, and M_src's margin there falls from 84 to 31 mV, which leaves less room
 upward there. The balance depends on the share of the reference step that reaches held, so it has to be derived
 again whenever the comparator's input capacitance changes.
 
-Five mismatch samples at slow_hot and fast_hot (`signoff sim signoff/tabard_lna.toml lna --corner slow_hot,fast_hot
---samples 5`) ended at codes 18 to 20 and 14 to 16, with S11 from -8.17 to -8.16 dB and from -8.69 to -8.64 dB, and
-the least headroom at slow_hot ranged from 22 to 51 mV. The wake bench (`signoff sim signoff/tabard_lna.toml wake
---corner CORNER --samples 0`) settled in 77, 135, 151 and 53 ns at tt, slow_hot, slow_cold and fast_hot. The full
-run of 20 samples at every corner has not been made with this replica.
+Five mismatch samples at slow_hot and fast_hot (`signoff sim signoff/tabard_lna.toml lna --corner
+slow_hot,fast_hot --samples 5`) ended at codes 18 to 20 and 14 to 16, with S11 from -8.17 to -8.16 dB and from
+-8.69 to -8.64 dB, and the least headroom at slow_hot ranged from 22 to 51 mV. The wake bench (`signoff sim
+signoff/tabard_lna.toml wake --corner CORNER --samples 0`) settled in 77, 135, 151 and 53 ns at tt, slow_hot,
+slow_cold and fast_hot. The full run of 20 samples at every corner has not been made with this replica.
 
 Code spread and solver tolerance
 --------------------------------
