@@ -147,8 +147,8 @@ xzero2_n gate2_n zero_second drain2_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 * The input pair is a pfet, because the second stage's drains sit near 0.55 V.
 * All four nodes are reset to vss, and with inp above inn latch_p rises.
 xlatch_tail latch_tail fire_n vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l for leakage in power-down
-xsense_p sense_p drain2_n latch_tail vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 4 um2, its offset divided by about 50 from the input
-xsense_n sense_n drain2_p latch_tail vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches xsense_p
+xsense_p sense_p drain2_n latch_tail vdda sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 16 um2, its offset divided by the gain ahead of it, 27 at fast_hot
+xsense_n sense_n drain2_p latch_tail vdda sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matches xsense_p
 xcross_p_p latch_p latch_n sense_p vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcross_p_n latch_n latch_p sense_n vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcross_n_p latch_p latch_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -37,8 +37,9 @@ Switch charge on held
 
 When the first stage stops zeroing, its switches' channel charge lands on both gates and, through both
 capacitors, on held. At fast_hot this moved held by 0.18 mV after clk rose, which is an offset. Half-size dummies,
-clocked a gate later than the switches, take most of it back. The residue sets the offset left without mismatch,
-which is the largest at slow_cold (below).
+clocked a gate later than the switches, take most of it back. The offset of -0.109 mV left at slow_cold (below)
+was first put down to the residue of this charge; the section on the zeroing loop's settling shows that it came
+from the loop's current through the reference resistance instead.
 
 Bench pedestal
 --------------
@@ -107,8 +108,8 @@ codes 3, 4, 3 and 7, against 11, 13, 9 and 22 with the two-stage version, and S1
 with the code, so no single R_ref brings all four corners back inside the S11 row.
 
 The two-stage version stays. The row comparator_offset is open with 0.182 mV at fast_hot, set by the latch's
-offset over the small gain ahead of it, and comparator_decide with the wrong decision at slow_cold, set by the
-residue of the first stage's switch charge on held. A first stage whose drains settle within the first delay
+offset over the small gain ahead of it, and comparator_decide with the wrong decision at slow_cold, then put down
+to the residue of the first stage's switch charge on held (the zeroing loop's settling, as found later). A first stage whose drains settle within the first delay
 step, so that the second stage stores the first stage's switch step, is the next change to try, and R_ref has
 to be set again with whichever version is kept.
 
@@ -197,3 +198,46 @@ and a mean of +0.026 mV at tt, and a sigma of 0.173 mV and a mean of +0.064 mV a
 The load on held is nearly unchanged. In the scratch transient with the replica step 45 ns before clk, held
 settled 1.6 uV lower at tt and 31 uV lower at slow_cold than with the old switches, out of a 36 mV step. Part of
 the difference at slow_cold is the old loop's settling that was still left after 45 ns.
+
+Latch input pair of 16 um2
+--------------------------
+
+With the zeroing loop settled, the latch's input pair (pfet_01v8, 8/0.5 um, 4 um2) and the second stage's offset
+left at its drains were the two terms of the spread at fast_hot, 0.209 and 0.119 mV referred to the input
+(section on offset storage ahead of the latch). Quadrupling the latch pair's area halves the first term. Each
+version below was run in `signoff sim signoff/tabard_lna.toml comparator --corner fast_hot --samples 20` and,
+where it decided right, at tt with 20 samples and at the four corners with `--samples 0`.
+
+1. Latch pair of 16/1 um (16 um2, four fingers) with the zeroing switches of the old version: a sigma of
+   0.161 mV at fast_hot.
+2. The same pair with the zeroing switches of the section above (wells on the gate nodes, 1.68 um nfets): a
+   sigma of 0.151 mV at fast_hot and 0.091 mV at tt. This version is kept.
+3. Latch pair of 32 um2: a sigma of 0.149 mV at fast_hot and 0.090 mV at tt, but at fast_hot with vcm 0.6 V the
+   decision at 0.1 mV was wrong without mismatch. Its cause was not looked into; the version was not kept.
+4. The kept pair with second-stage loads of 40 kohm instead of 25 kohm, for more gain ahead of the latch: every
+   decision was wrong. At the same current the drains would sit 0.33 V higher (0.88 V at tt, by Ohm's law),
+   leaving the latch's pfet input pair little overdrive; the failing decisions were not traced further.
+
+From `signoff sim signoff/tabard_lna.toml comparator --corner CORNER --samples 0`, one corner a run, with the
+kept version:
+
+========== ============= ============= =============== ===============
+Corner     Offset 0.6 V  Offset 0.35 V Decision 0.6 V  Decision 0.35 V
+           (mV)          (mV)          (ns)            (ns)
+========== ============= ============= =============== ===============
+tt         +0.031        +0.008        19.6            19.6
+slow_hot   -0.010        -0.019        26.3            26.3
+slow_cold  -0.006        -0.007        32.8            32.8
+fast_hot   +0.053        +0.003        14.2            14.2
+========== ============= ============= =============== ===============
+
+Every decision at 0.1 mV was right, so the row comparator_decide is met at all four corners. The decision is
+1.2 to 3.9 ns slower than with the 4 um2 pair. The row comparator_offset stays open at fast_hot with 0.151 mV:
+with the latch's term halved, the second stage's offset over the gain of about 27 ahead of it is now the larger
+term. Raising the second stage's gain with its loads lifts its drains towards the latch's pfet threshold
+(attempt 4), and a larger second-stage pair loads the first stage through the 1 pF coupling capacitors.
+
+In the amplifier (`signoff sim signoff/tabard_lna.toml lna --corner CORNER --samples 0`, one corner a run, with the
+replica at a quarter of M_cg's current density) the search ended at codes 16, 20, 18 and 16 at tt, slow_hot,
+slow_cold and fast_hot, the same codes as with the old comparator and the codes of least S11 in the
+held-code sweep (doc/s11_sweep.rst).
