@@ -66,9 +66,10 @@ s11-sweep: all
 
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives,ff_cold
 
-# each block's shortest bench once at the crossings of the ranges, outside CI
+# each block's shortest bench once at the crossings of the ranges, outside CI; rows
+# missed there do not stop the table, which fails by itself on a missing record
 crossings: all
-	signoff sim tools/crossings.toml lna comparator startup --corner $(CROSSINGS) --samples 0 --out build/crossings
+	-signoff sim tools/crossings.toml lna comparator startup --corner $(CROSSINGS) --samples 0 --out build/crossings
 	$(PYTHON) tools/sweep_tables.py crossings build/crossings --corners $(CROSSINGS) --command "make crossings" > doc/crossings.rst
 
 noise-breakdown: all

@@ -15,59 +15,59 @@ replica_margin_mv the least).
      - ff_high_passives
      - ff_cold
    * - lna.code
-     - 6
+     - 16
      - 31
      - 31
-     - 10
-     - 10
+     - 15
+     - 16
    * - lna.s21_min_db
      - 10.84
      - 10.42
      - 10.22
-     - 12.22
-     - 11.37
+     - 12.2
+     - 11.31
    * - lna.nf_max_db
-     - 3.874
-     - 5.133
-     - 5.293
-     - 4.726
-     - 4.476
+     - 3.881
+     - 5.129
+     - 5.292
+     - 4.736
+     - 4.503
    * - lna.s11_max_db
-     - -8.448
-     - -8.217
-     - -8.51
-     - -8.233
-     - -9.334
+     - -9.088
+     - -8.243
+     - -8.538
+     - -8.371
+     - -9.379
    * - lna.power_mw
-     - 15.8
+     - 16.42
      - 27.84
      - 24.79
-     - 28.16
-     - 25.25
+     - 28.56
+     - 25.78
    * - lna.sat_min_mv
      - 203.6
      - -23.75
      - -45.97
-     - 338.5
-     - 265.5
+     - 309
+     - 259.8
    * - lna.replica_margin_mv
-     - 920.4
-     - 308.4
-     - 397.4
-     - 425.4
-     - 815.6
+     - 1095
+     - 582.2
+     - 644.7
+     - 699.6
+     - 999.2
    * - comparator.offset_mv
-     - -0.0354
-     - 0.05347
-     - 0.01831
-     - -0.01001
-     - -0.02808
+     - 0.04028
+     - 0.06519
+     - 0.07544
+     - 0.01147
+     - 0.02368
    * - comparator.decide_ns
-     - 20.22
-     - 15.31
-     - 16.71
-     - 20.12
-     - 13.03
+     - 21.7
+     - 17.81
+     - 19.09
+     - 21.53
+     - 14.41
    * - startup.settle_ns
      - 43.95
      - 80.25
