@@ -59,9 +59,10 @@ typical: all
 CORNERS := tt,slow_hot,slow_cold,fast_hot
 CORNER ?= tt
 
-# held-code S11 at every corner beside the calibrated code, written to doc/
+# held-code S11 at every corner beside the calibrated code, written to doc/; rows
+# missed in the run do not stop the table, which fails by itself on a missing record
 s11-sweep: all
-	signoff sim signoff/tabard_lna.toml lna s11_sweep --corner $(CORNERS) --samples 0 --out build/s11-sweep
+	-signoff sim signoff/tabard_lna.toml lna s11_sweep --corner $(CORNERS) --samples 0 --out build/s11-sweep
 	$(PYTHON) tools/sweep_tables.py s11 build/s11-sweep --corners $(CORNERS) > doc/s11_sweep.rst
 
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_low_passives,ff_high_passives,ff_cold

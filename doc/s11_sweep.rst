@@ -15,162 +15,162 @@ marked with C, and the code of least S11 with B.
      - slow_cold
      - fast_hot
    * - 0
-     - -8.08 (61.9)
-     - -7.23 (68.1)
-     - -7.52 (65.8)
-     - -8.41 (58.6)
+     - -8.11 (61.7)
+     - -7.25 (68.0)
+     - -7.54 (65.7)
+     - -8.45 (58.3)
    * - 1
-     - -8.18 (61.0)
-     - -7.34 (67.2)
-     - -7.65 (64.7)
-     - -8.48 (57.8)
+     - -8.22 (60.8)
+     - -7.36 (67.0)
+     - -7.67 (64.6)
+     - -8.51 (57.5)
    * - 2
-     - -8.28 (60.1)
-     - -7.44 (66.2)
-     - -7.78 (63.7)
-     - -8.53 (57.1)
+     - -8.31 (59.9)
+     - -7.46 (66.1)
+     - -7.80 (63.5)
+     - -8.57 (56.8)
    * - 3
-     - -8.36 (59.3)
-     - -7.53 (65.4)
-     - -7.89 (62.7)
-     - -8.57 (56.5)
+     - -8.40 (59.1)
+     - -7.55 (65.2)
+     - -7.92 (62.5)
+     - -8.61 (56.2)
    * - 4
-     - -8.44 (58.5)
-     - -7.62 (64.6)
-     - -8.00 (61.7)
-     - -8.61 (55.9)
-   * - 5
-     - -8.51 (57.8)
-     - -7.69 (63.8)
-     - -8.11 (60.8)
-     - -8.64 (55.3)
-   * - 6
-     - -8.58 (57.1)
-     - -7.77 (63.1)
-     - -8.20 (60.0)
-     - -8.67 (54.8)
-   * - 7
-     - -8.63 (56.4)
-     - -7.83 (62.4)
-     - -8.29 (59.1)
-     - -8.68 (54.4)
-   * - 8
-     - -8.68 (55.8)
-     - -7.89 (61.7)
-     - -8.37 (58.4)
-     - -8.70 (53.9)
-   * - 9
-     - -8.73 (55.2)
-     - -7.94 (61.1)
-     - -8.45 (57.6) C
-     - -8.70 (53.5)
-   * - 10
-     - -8.77 (54.7)
-     - -7.98 (60.6)
-     - -8.52 (56.9)
-     - -8.70 (53.2) B
-   * - 11
-     - -8.80 (54.2) C
-     - -8.02 (60.0)
-     - -8.59 (56.3)
-     - -8.70 (52.8)
-   * - 12
-     - -8.83 (53.7)
-     - -8.05 (59.5)
+     - -8.47 (58.3)
+     - -7.64 (64.4)
+     - -8.03 (61.5)
      - -8.65 (55.6)
-     - -8.69 (52.5)
+   * - 5
+     - -8.54 (57.6)
+     - -7.72 (63.6)
+     - -8.13 (60.6)
+     - -8.68 (55.1)
+   * - 6
+     - -8.61 (56.9)
+     - -7.79 (62.9)
+     - -8.23 (59.8)
+     - -8.70 (54.6)
+   * - 7
+     - -8.66 (56.2)
+     - -7.85 (62.2)
+     - -8.32 (59.0)
+     - -8.72 (54.1)
+   * - 8
+     - -8.72 (55.6)
+     - -7.91 (61.6)
+     - -8.40 (58.2)
+     - -8.73 (53.7)
+   * - 9
+     - -8.76 (55.0)
+     - -7.96 (61.0)
+     - -8.48 (57.5)
+     - -8.74 (53.3)
+   * - 10
+     - -8.80 (54.5)
+     - -8.01 (60.4)
+     - -8.55 (56.8)
+     - -8.74 (52.9) B
+   * - 11
+     - -8.83 (54.0)
+     - -8.04 (59.9)
+     - -8.61 (56.1)
+     - -8.73 (52.6)
+   * - 12
+     - -8.86 (53.5)
+     - -8.08 (59.3)
+     - -8.67 (55.4)
+     - -8.72 (52.2)
    * - 13
-     - -8.86 (53.2)
-     - -8.08 (59.0) C
-     - -8.70 (55.0)
-     - -8.67 (52.2)
+     - -8.89 (53.0)
+     - -8.10 (58.9)
+     - -8.73 (54.8)
+     - -8.71 (52.0)
    * - 14
-     - -8.88 (52.8)
-     - -8.10 (58.6)
-     - -8.75 (54.4)
-     - -8.65 (52.0)
+     - -8.91 (52.6)
+     - -8.13 (58.4)
+     - -8.78 (54.2)
+     - -8.68 (51.7)
    * - 15
-     - -8.89 (52.4)
-     - -8.12 (58.1)
-     - -8.80 (53.8)
-     - -8.63 (51.8)
+     - -8.92 (52.1)
+     - -8.14 (58.0)
+     - -8.82 (53.7)
+     - -8.66 (51.5)
    * - 16
-     - -8.91 (52.0)
-     - -8.12 (58.0)
-     - -8.83 (53.3)
-     - -8.60 (51.6)
+     - -8.94 (51.8) C
+     - -8.15 (57.8)
+     - -8.86 (53.2)
+     - -8.63 (51.3) C
    * - 17
-     - -8.91 (51.6)
-     - -8.13 (57.6)
-     - -8.87 (52.8)
-     - -8.56 (51.4)
+     - -8.94 (51.4)
+     - -8.16 (57.5)
+     - -8.90 (52.6)
+     - -8.59 (51.1)
    * - 18
-     - -8.92 (51.2)
-     - -8.14 (57.3)
-     - -8.90 (52.3)
-     - -8.52 (51.3)
+     - -8.95 (51.0)
+     - -8.16 (57.1)
+     - -8.93 (52.1) C
+     - -8.55 (51.0)
    * - 19
-     - -8.92 (50.9) B
-     - -8.14 (56.9)
-     - -8.93 (51.8)
-     - -8.47 (51.2)
+     - -8.95 (50.7) B
+     - -8.17 (56.8)
+     - -8.96 (51.7)
+     - -8.50 (50.9)
    * - 20
-     - -8.91 (50.6)
-     - -8.15 (56.6) B
-     - -8.95 (51.4)
-     - -8.41 (51.1)
+     - -8.94 (50.4)
+     - -8.17 (56.4) CB
+     - -8.98 (51.2)
+     - -8.44 (50.8)
    * - 21
-     - -8.91 (50.3)
-     - -8.15 (56.3)
-     - -8.97 (50.9)
-     - -8.35 (51.0)
+     - -8.94 (50.1)
+     - -8.17 (56.1)
+     - -9.00 (50.8)
+     - -8.38 (50.7)
    * - 22
-     - -8.90 (50.0)
-     - -8.14 (56.0)
-     - -8.99 (50.5)
-     - -8.28 (51.0) C
+     - -8.93 (49.8)
+     - -8.16 (55.8)
+     - -9.01 (50.3)
+     - -8.31 (50.7)
    * - 23
-     - -8.88 (49.7)
-     - -8.14 (55.7)
-     - -9.00 (50.1)
-     - -8.20 (51.0)
+     - -8.91 (49.5)
+     - -8.16 (55.6)
+     - -9.02 (49.9)
+     - -8.23 (50.7)
    * - 24
-     - -8.87 (49.4)
-     - -8.13 (55.5)
-     - -9.01 (49.7)
-     - -8.12 (51.0)
+     - -8.89 (49.2)
+     - -8.15 (55.4)
+     - -9.03 (49.5)
+     - -8.15 (50.7)
    * - 25
-     - -8.85 (49.2)
-     - -8.13 (55.3)
-     - -9.01 (49.3)
-     - -8.03 (51.0)
+     - -8.87 (49.0)
+     - -8.15 (55.1)
+     - -9.04 (49.1)
+     - -8.05 (50.7)
    * - 26
-     - -8.82 (48.9)
-     - -8.12 (55.0)
-     - -9.01 (48.9) B
-     - -7.93 (51.0)
+     - -8.85 (48.7)
+     - -8.14 (54.9)
+     - -9.04 (48.7) B
+     - -7.95 (50.8)
    * - 27
-     - -8.79 (48.7)
-     - -8.11 (54.8)
-     - -9.01 (48.5)
-     - -7.82 (51.1)
+     - -8.82 (48.5)
+     - -8.13 (54.6)
+     - -9.04 (48.4)
+     - -7.85 (50.9)
    * - 28
-     - -8.76 (48.5)
-     - -8.10 (54.6)
-     - -9.00 (48.2)
-     - -7.71 (51.2)
+     - -8.79 (48.3)
+     - -8.12 (54.4)
+     - -9.03 (48.0)
+     - -7.74 (50.9)
    * - 29
-     - -8.73 (48.2)
-     - -8.09 (54.3)
-     - -9.00 (47.8)
-     - -7.60 (51.3)
+     - -8.75 (48.0)
+     - -8.11 (54.2)
+     - -9.02 (47.7)
+     - -7.62 (51.0)
    * - 30
-     - -8.69 (48.0)
-     - -8.07 (54.1)
-     - -8.98 (47.5)
-     - -7.48 (51.4)
+     - -8.71 (47.8)
+     - -8.09 (54.0)
+     - -9.01 (47.3)
+     - -7.50 (51.1)
    * - 31
-     - -8.65 (47.8)
-     - -8.06 (54.0)
-     - -8.97 (47.1)
-     - -7.36 (51.5)
+     - -8.67 (47.6)
+     - -8.08 (53.8)
+     - -8.99 (47.0)
+     - -7.38 (51.3)

@@ -239,5 +239,6 @@ term. Raising the second stage's gain with its loads lifts its drains towards th
 
 In the amplifier (`signoff sim signoff/tabard_lna.toml lna --corner CORNER --samples 0`, one corner a run, with the
 replica at a quarter of M_cg's current density) the search ended at codes 16, 20, 18 and 16 at tt, slow_hot,
-slow_cold and fast_hot, the same codes as with the old comparator and the codes of least S11 in the
-held-code sweep (doc/s11_sweep.rst).
+slow_cold and fast_hot, the same codes as with the old comparator. In the held-code sweep of `make s11-sweep`
+(doc/s11_sweep.rst) these codes are within 0.11 dB of the least S11 of each corner, and at slow_hot, the corner
+of the worst S11, the code found is the code of least S11.
