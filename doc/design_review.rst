@@ -159,16 +159,19 @@ findings A1 to A10 and the state of each are below.
      - The search balanced away from the code of least S11; at fast_hot it stopped at code 17 (-8.29 dB) and
        20 mismatch samples reached -7.96 dB.
      - high
-     - less capacitance at x (lvt M_cg of 28 fingers, 64 CS fingers, 7 pF C_cs) and R_ref set from the held-code
-       sweep. The replica still balances above the code of least S11 at fast_hot, where the input resistance
-       hardly falls with the code; open.
+     - less capacitance at x (lvt M_cg of 28 fingers, 64 CS fingers, 7 pF C_cs), and a replica that is a whole
+       copy of M_cg at a quarter of its current density, so that its output-resistance term follows M_cg's over
+       the corners, with R_ref at 134 ohm. The search ends at codes 16, 20, 18 and 16, within 0.11 dB of the
+       least S11 of each corner and at the code of least S11 at slow_hot, the corner of the worst S11; the gap
+       left is listed as calibration_balance in signoff/pending.
      - s11 and s11_mismatch at four corners; `make s11-sweep`, recorded in doc/s11_sweep.rst
    * - A2
      - One code moved the comparator input by 0.41 mV against 0.54 mV of offset sigma.
      - high
-     - a comparator with two auto-zeroed preamplifier stages: 0.10 mV sigma at tt, 0.18 mV at fast_hot
-       against 0.65 mV a code (held-code operating points of the replica at tt). At reltol 1e-5 the lna bench
-       found code 11 at tt, as at the default tolerance.
+     - a comparator with two auto-zeroed preamplifier stages and a 16 um2 latch pair: 0.091 mV sigma at tt and
+       0.151 mV at fast_hot, against 0.37 mV a code in the transient at tt. Three sigmas exceed a code at
+       fast_hot, so comparator_offset stays open. At reltol 1e-5 the lna bench found code 16 at tt, as at the
+       default tolerance.
      - comparator_offset and comparator_decide rows; code spread of s11_mismatch
    * - A3
      - The wake bench started every corner from the tt long-sleep levels.

@@ -156,4 +156,6 @@ to 11 at slow_cold (9) and 18 to 24 at fast_hot (22). `make check` prints this s
 
 The calibration transient of the lna bench at tt, taken from the run of `make s11-sweep` with `.options
 reltol=1e-5` added and run by ngspice with the start-up file that signoff writes, ended at code 11, the same code
-as at the default tolerance, in 148 s of one core.
+as at the default tolerance, in 148 s of one core. With the replica at a quarter of the current density and the
+comparator with the 16 um2 latch pair, the same check on the transient of `signoff sim signoff/tabard_lna.toml lna
+--corner tt --samples 0` ended at code 16, again the code at the default tolerance, in 125 s of one core.
