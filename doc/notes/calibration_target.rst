@@ -151,7 +151,10 @@ Code spread and solver tolerance
 
 With the quarter-size replica, over the 20 mismatch samples of each corner in `signoff run
 signoff/tabard_lna.toml`, the calibrated code ranged from 9 to 12 at tt (nominal 11), 11 to 15 at slow_hot (13), 6
-to 11 at slow_cold (9) and 18 to 24 at fast_hot (22). `make check` prints this spread after each run with
+to 11 at slow_cold (9) and 18 to 24 at fast_hot (22). With the replica at a quarter of the current density and the
+comparator with the 16 um2 latch pair, the same run (`signoff run signoff/tabard_lna.toml -j 7`) gave 13 to 18 at
+tt (nominal 16), 18 to 22 at slow_hot (20), 15 to 21 at slow_cold (18) and 13 to 18 at fast_hot (16), and the
+greatest S11 over the 80 samples was -8.15 dB, at slow_hot. `make check` prints this spread after each run with
 `tools/sweep_tables.py codes`.
 
 The calibration transient of the lna bench at tt, taken from the run of `make s11-sweep` with `.options

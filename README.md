@@ -6,10 +6,10 @@ common-source stage on the same input node senses the common-gate device's chann
 output while it adds the signal. A source-follower combiner sums the two paths into 50 ohm.
 
 At power-on a calibration trims the common-gate bias current so that the input resistance follows a res_high_po
-reference. A 5-bit current DAC sets the current, a quarter-scale replica of the input device is measured at two
-currents against the reference, and a StrongARM comparator behind two auto-zeroed preamplifier stages decides each
-bit for a successive-approximation search in SystemVerilog, clocked at 20 MHz. The code is kept through power-down, and the amplifier wakes into
-specification without calibrating again.
+reference. A 5-bit current DAC sets the current, a copy of the input device at a quarter of its current density is
+measured at two currents against the reference, and a StrongARM comparator behind two auto-zeroed preamplifier
+stages decides each bit for a successive-approximation search in SystemVerilog, clocked at 20 MHz. The code is kept
+through power-down, and the amplifier wakes into specification without calibrating again.
 
 ## Block diagram
 
@@ -41,7 +41,7 @@ specification without calibrating again.
 | lna_core | ip/lna_core.spice | input stage, cancelling stage and combiner |
 | lna_bias | ip/lna_bias.spice | constant-gm reference with start-up, core biases, power-down clamps |
 | cal_dac | ip/cal_dac.spice | 5-bit current-steering DAC and the mirror diode of vg_src with its filter |
-| cal_replica | ip/cal_replica.spice | quarter-scale replica, switched sinks, R_ref, sampling switch and hold capacitor |
+| cal_replica | ip/cal_replica.spice | copy of M_cg at a quarter of its current density, switched sinks, R_ref, sampling switch and hold capacitor |
 | cal_comparator | ip/cal_comparator.spice | StrongARM latch with an SR latch, behind two auto-zeroed pfet_01v8_lvt preamplifier stages |
 | cal_sar | rtl/cal_sar.sv | clock gate, search and code registers |
 | tabard_lna | ip/tabard_lna.spice | top level: connections, and the kit buffers that receive en, rst_n and cal_start and drive the analog from the logic |
@@ -76,24 +76,25 @@ Where a row has mismatch samples, the worst sample is given.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| gain at 1 GHz after calibration, sleep and wake, transient (function) | 10 dB or more | 14.14 dB | 14.24 dB | 13.14 dB | 13.88 dB | met |
-| least S21, 0.3 to 2.5 GHz | 10 dB or more | 11.47 dB | 11.01 dB | 10.10 dB | 11.50 dB | met |
-| greatest noise figure, 0.3 to 2.5 GHz | 5 dB or less | 4.39 dB | 5.18 dB | 3.98 dB | 5.04 dB | missed |
-| greatest S11 after calibration | -8 dB or less | -8.80 dB | -8.08 dB | -8.45 dB | -8.28 dB | met |
-| greatest S11, 20 mismatch samples at each corner | -8 dB or less | -8.76 dB | -8.04 dB | -8.28 dB | -8.13 dB | met |
-| greatest S11 at the reset code (reported) |  | -8.91 dB | -8.12 dB | -8.83 dB | -8.60 dB |  |
+| gain at 1 GHz after calibration, sleep and wake, transient (function) | 10 dB or more | 14.14 dB | 14.20 dB | 13.19 dB | 13.92 dB | met |
+| least S21, 0.3 to 2.5 GHz | 10 dB or more | 11.45 dB | 10.94 dB | 10.11 dB | 11.58 dB | met |
+| greatest noise figure, 0.3 to 2.5 GHz | 5 dB or less | 4.40 dB | 5.21 dB | 3.98 dB | 5.02 dB | missed |
+| greatest S11 after calibration | -8 dB or less | -8.94 dB | -8.17 dB | -8.93 dB | -8.63 dB | met |
+| greatest S11, 20 mismatch samples at each corner | -8 dB or less | -8.90 dB | -8.15 dB | -8.88 dB | -8.55 dB | met |
+| greatest S11 at the reset code (reported) |  | -8.94 dB | -8.15 dB | -8.86 dB | -8.63 dB |  |
 | calibration time, 20 MHz cycles | 40 or less | 26.4 | 26.4 | 26.4 | 26.4 | met |
-| calibrated code | 1 to 30 | 11 | 13 | 9 | 22 | met |
-| wake, gain within 1 dB of final | 200 ns or less | 75 ns | 140 ns | 155 ns | 53 ns | met |
+| calibrated code | 1 to 30 | 16 | 20 | 18 | 16 | met |
+| calibrated code over 20 mismatch samples (reported) |  | 13 to 18 | 18 to 22 | 15 to 21 | 13 to 18 |  |
+| wake, gain within 1 dB of final | 200 ns or less | 77 ns | 135 ns | 151 ns | 53 ns | met |
 | power-down current, clock running | 5 uA or less |  |  |  | 0.47 uA | met |
 | power-down current drift over its window | 0.25 uA or less |  |  |  | 0.014 uA | met |
-| power after calibration | 25 mW or less | 22.1 mW |  |  |  | met |
+| power after calibration | 25 mW or less | 22.5 mW |  |  |  | met |
 | least mu, 10 MHz to 10 GHz, 32 codes, -40 and 85 C | 1 or more | 1.091 | 1.111 | 1.111 | 1.069 | met |
 | bias start-up to 5% | 200 ns or less | 55 ns | 86 ns | 73 ns | 50 ns | met |
-| least V_DS - V_dsat of the signal devices | 0 mV or more | 251 mV | 84 mV | 175 mV | 129 mV | met |
-| least V_DS - V_dsat of the replica during the search | 50 mV or more | 516 mV | 399 mV | 652 mV | 318 mV | met |
-| comparator offset, sigma of 20 samples | 0.13 mV or less | 0.103 mV |  |  | 0.182 mV | missed |
-| comparator decision at 0.1 mV, vcm 0.35 and 0.6 V | 40 ns or less | 17.7 ns | 23.9 ns | wrong, 1048 ns | 13.0 ns | missed |
+| least V_DS - V_dsat of the signal devices | 0 mV or more | 207 mV | 31 mV | 157 mV | 210 mV | met |
+| least V_DS - V_dsat of the replica during the search | 50 mV or more | 732 mV | 630 mV | 814 mV | 664 mV | met |
+| comparator offset, sigma of 20 samples | 0.13 mV or less | 0.091 mV |  |  | 0.151 mV | missed |
+| comparator decision at 0.1 mV, vcm 0.35 and 0.6 V | 40 ns or less | 19.6 ns | 26.3 ns | 32.8 ns | 14.2 ns | met |
 | noise figure at 1 GHz (stretch) | 3.5 dB or less | 3.90 dB |  |  |  | missed |
 | model agreement, logic bench, flow | | | | | | not built |
 
