@@ -30,6 +30,14 @@ rsource tone port_in 50
 cblock_in port_in rf_in 100p
 cpad_in rf_in 0 100f
 
+* time-step pacer, not connected to the amplifier
+* A sine sets no breakpoints and the tone is too small for the truncation-error control, so without help ngspice
+* steps over it in up to 0.5 ns. A 1 V, 3 GHz sine on an ideal capacitor, starting with the tone, holds the steps
+* near 20 ps through the tone window only. A 20 ps maximum step over the whole run took 18 minutes at tt, against
+* 7 minutes with the pacer (note on the time step of the wake bench).
+vpace pace 0 sin(0 1 3g 1950n)
+cpace pace 0 1p
+
 xdut rf_in rf_out vdda vccd 0 clk rst_n en cal_start cal_done code0 code1 code2 code3 code4 tabard_lna
 
 cpad_out rf_out 0 100f
@@ -59,7 +67,7 @@ set wr_singlescale
 set wr_vecnames
 save v(memory_in) v(memory_out) v(tone) v(port_out) v(cal_done) v(en)
 * the tone needs small steps, which ngspice does not take for a sine source on its own
-tran 20p 2450n 0 20p
+tran 0.5n 2450n
 let sleep_rf_in_mv = v(memory_in)[0] * 1e3
 let sleep_rf_out_mv = v(memory_out)[0] * 1e3
 print sleep_rf_in_mv sleep_rf_out_mv

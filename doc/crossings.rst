@@ -18,56 +18,56 @@ replica_margin_mv the least).
      - 16
      - 31
      - 31
-     - 15
+     - 16
      - 16
    * - lna.s21_min_db
      - 10.84
      - 10.42
      - 10.22
-     - 12.2
+     - 12.19
      - 11.31
    * - lna.nf_max_db
      - 3.881
      - 5.129
      - 5.292
-     - 4.736
+     - 4.738
      - 4.503
    * - lna.s11_max_db
      - -9.088
      - -8.243
      - -8.538
-     - -8.371
-     - -9.379
+     - -8.377
+     - -9.378
    * - lna.power_mw
      - 16.42
      - 27.84
      - 24.79
-     - 28.56
+     - 28.64
      - 25.78
    * - lna.sat_min_mv
      - 203.6
      - -23.75
      - -45.97
-     - 309
+     - 296.5
      - 259.8
    * - lna.replica_margin_mv
      - 1095
      - 582.2
      - 644.7
-     - 699.6
+     - 674.3
      - 999.2
    * - comparator.offset_mv
-     - 0.04028
-     - 0.06519
-     - 0.07544
-     - 0.01147
-     - 0.02368
+     - 0.04419
+     - 0.07202
+     - 0.08569
+     - 0.01538
+     - 0.02954
    * - comparator.decide_ns
-     - 21.7
-     - 17.81
-     - 19.09
-     - 21.53
-     - 14.41
+     - 21.48
+     - 17.51
+     - 19.08
+     - 21.34
+     - 14.22
    * - startup.settle_ns
      - 43.95
      - 80.25

@@ -168,8 +168,8 @@ findings A1 to A10 and the state of each are below.
    * - A2
      - One code moved the comparator input by 0.41 mV against 0.54 mV of offset sigma.
      - high
-     - a comparator with two auto-zeroed preamplifier stages and a 16 um2 latch pair: 0.091 mV sigma at tt and
-       0.151 mV at fast_hot, against 0.37 mV a code in the transient at tt. Three sigmas exceed a code at
+     - a comparator with two auto-zeroed preamplifier stages, a 16 um2 latch pair and second-stage loads
+       of four times the area: 0.089 mV sigma at tt and 0.141 mV at fast_hot, against 0.37 mV a code in the transient at tt. Three sigmas exceed a code at
        fast_hot, so comparator_offset stays open. At reltol 1e-5 the lna bench found code 16 at tt, as at the
        default tolerance.
      - comparator_offset and comparator_decide rows; code spread of s11_mismatch

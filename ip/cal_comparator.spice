@@ -136,10 +136,10 @@ xdummy1_n_n gate1_n clk_buffered gate1_n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 
 xcap2_p gate2_p drain1_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 xcap2_n gate2_n drain1_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 xtail2 supply2 tail2 vss sky130_fd_pr__res_high_po w=0.69 l=32.5 $ 15.5 kohm, about 45 uA at tt
-xinput2_p drain2_n gate2_p tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ gain about 5 into 25 kohm, after the input capacitors
+xinput2_p drain2_n gate2_p tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ gain about 5 into 24 kohm, after the input capacitors
 xinput2_n drain2_p gate2_n tail2 tail2 sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ matches xinput2_p
-xload2_p drain2_n vss vss sky130_fd_pr__res_high_po w=0.69 l=53 $ 25 kohm, drains near 0.55 V at tt
-xload2_n drain2_p vss vss sky130_fd_pr__res_high_po w=0.69 l=53 $ 25 kohm, drains near 0.55 V at tt
+xload2_p drain2_n vss vss sky130_fd_pr__res_high_po w=1.41 l=106 $ 24 kohm at four times the area of a 0.69 um strip, for matching; drains near 0.55 V at tt
+xload2_n drain2_p vss vss sky130_fd_pr__res_high_po w=1.41 l=106 $ 24 kohm at four times the area of a 0.69 um strip, for matching; drains near 0.55 V at tt
 xzero2_p gate2_p zero_second drain2_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ least charge
 xzero2_n gate2_n zero_second drain2_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ least charge
 

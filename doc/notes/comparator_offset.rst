@@ -242,3 +242,45 @@ replica at a quarter of M_cg's current density) the search ended at codes 16, 20
 slow_cold and fast_hot, the same codes as with the old comparator. In the held-code sweep of `make s11-sweep`
 (doc/s11_sweep.rst) these codes are within 0.11 dB of the least S11 of each corner, and at slow_hot, the corner
 of the worst S11, the code found is the code of least S11.
+
+Second-stage loads and output storage
+-------------------------------------
+
+With the latch pair at 16 um2, the second stage's offset left at its drains and the latch's own offset set the
+spread at fast_hot. The versions below were each run on a copy of the project in
+`signoff sim signoff/tabard_lna.toml comparator --corner fast_hot --samples 20`, and the ones that decided right
+there at the other corners with `--samples 0`. Sigmas are of 20 samples at fast_hot, against 0.151 mV for the
+version before.
+
+1. Cross-coupled latch devices at four times the area (pfet 4/0.5 um, nfet 2/0.5 um): a sigma of 0.148 mV, and the
+   decision at fast_hot slowed to 15.0 ns.
+2. Second-stage loads xload2_p and xload2_n at four times the area, res_high_po 1.41/106 um instead of 0.69/53 um
+   (24.1 kohm against 24.9 kohm in an ngspice operating point): a sigma of 0.141 mV, with the decision at fast_hot
+   in 14.0 ns. This version is kept.
+3. Offset storage at the second stage's output: 1 pF capacitors into the latch's gates, which nfet clamps held
+   during zeroing at a 70/30 kohm divider from supply2 decoupled by 0.5 pF. The sigma rose to 0.189 mV with a mean
+   of 0.160 mV, and without mismatch the offsets were +0.017 and +0.071 mV. The latch input pair's kickback at
+   firing lands on the floating gates and recovers through 1 pF and the 25 kohm loads, about 27 ns instead of
+   about 2.5 ns, so the latch decides with less overdrive. This cause comes from the time constants; it was not
+   simulated on its own.
+4. The third version with 50 kohm loads and a 34 kohm tail: a systematic offset of 0.12 to 0.17 mV and wrong
+   decisions.
+5. The first and second versions together with a second-stage pair of 80/0.5 um in eight fingers: a sigma of
+   0.140 mV, but wrong at vcm 0.35 V.
+6. The first and second versions together: a sigma of 0.138 mV, but the decision at slow_cold took 35.8 ns
+   against the row comparator_decide's 40 ns, and the decision margin was not worth 3 uV of sigma.
+
+With the kept version, `signoff sim signoff/tabard_lna.toml comparator --corner CORNER --samples 0`, one corner a
+run:
+
+========== ============= ============= ===============
+Corner     Offset 0.6 V  Offset 0.35 V Decision
+           (mV)          (mV)          (ns)
+========== ============= ============= ===============
+tt         +0.037        +0.014        19.4
+slow_hot   -0.004        -0.013        26.1
+slow_cold  -0.007        -0.007        32.5
+fast_hot   +0.062        +0.012        14.0
+========== ============= ============= ===============
+
+The row comparator_offset stays open at fast_hot. The sign-off run's figures are in the README.

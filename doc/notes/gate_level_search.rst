@@ -16,3 +16,7 @@ fast_hot, as the lna bench does, and each run took 18 minutes, so the bench's li
 (`signoff sim signoff/tabard_lna.toml powerdown --corner tt --samples 0`, and with `--corner fast_hot`). The lna bench still runs at the default
 tolerance. Its first decision at tt matched the tight runs, but its later decisions have not been checked at
 1e-5.
+
+With the StrongARM comparator and the extracted core the run grew longer. In the sign-off run with the comparator's
+larger second-stage loads (`make signoff SIGNOFF_FLAGS="-j 7"`), the fast_hot run had not finished after 40 minutes,
+and the rows pd_current and pd_settled gave no value. The bench's limit is now 90 minutes.

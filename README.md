@@ -93,8 +93,8 @@ Where a row has mismatch samples, the worst sample is given.
 | bias start-up to 5% | 200 ns or less | 55 ns | 86 ns | 73 ns | 50 ns | met |
 | least V_DS - V_dsat of the signal devices | 0 mV or more | 207 mV | 31 mV | 157 mV | 210 mV | met |
 | least V_DS - V_dsat of the replica during the search | 50 mV or more | 732 mV | 630 mV | 814 mV | 664 mV | met |
-| comparator offset, sigma of 20 samples | 0.13 mV or less | 0.091 mV |  |  | 0.151 mV | missed |
-| comparator decision at 0.1 mV, vcm 0.35 and 0.6 V | 40 ns or less | 19.6 ns | 26.3 ns | 32.8 ns | 14.2 ns | met |
+| comparator offset, sigma of 20 samples | 0.13 mV or less | 0.089 mV |  |  | 0.141 mV | missed |
+| comparator decision at 0.1 mV, vcm 0.35 and 0.6 V | 40 ns or less | 19.4 ns | 26.1 ns | 32.5 ns | 14.0 ns | met |
 | noise figure at 1 GHz (stretch) | 3.5 dB or less | 3.90 dB |  |  |  | missed |
 | model agreement, logic bench, flow | | | | | | not built |
 
