@@ -19,4 +19,6 @@ tolerance. Its first decision at tt matched the tight runs, but its later decisi
 
 With the StrongARM comparator and the extracted core the run grew longer. In the sign-off run with the comparator's
 larger second-stage loads (`make signoff SIGNOFF_FLAGS="-j 7"`), the fast_hot run had not finished after 40 minutes,
-and the rows pd_current and pd_settled gave no value. The bench's limit is now 90 minutes.
+and the rows pd_current and pd_settled gave no value. The same fast_hot deck, run by hand beside two to four other
+simulations, took 43 minutes and gave 0.475 uA, a drift of 0.014 uA and code 16. The bench's limit is now 90
+minutes.
