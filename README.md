@@ -68,8 +68,9 @@ again once en is high.
 
 ## Results
 
-Figures from one `signoff run signoff/tabard_lna.toml -j 7`, with the design as committed
-together with this table. lna_core is extracted from its drawn layout (capacitance only) and the other blocks are
+Figures from the `signoff run signoff/tabard_lna.toml` of `make check` in .ci/run, on a clean clone of commit
+12a1d6f with an empty HOME (25 December 2026, 29 minutes for the whole of CI); the design is the same in the commit
+that carries this table. lna_core is extracted from its drawn layout (capacitance only) and the other blocks are
 simulated from their schematics, at the corners of the specification: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V,
 85 C, high R and C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
 Where a row has mismatch samples, the worst sample is given.
@@ -85,7 +86,7 @@ Where a row has mismatch samples, the worst sample is given.
 | calibration time, 20 MHz cycles | 40 or less | 26.4 | 26.4 | 26.4 | 26.4 | met |
 | calibrated code | 1 to 30 | 16 | 20 | 18 | 16 | met |
 | calibrated code over 20 mismatch samples (reported) |  | 13 to 18 | 18 to 22 | 15 to 21 | 13 to 18 |  |
-| wake, gain within 1 dB of final | 200 ns or less | 77 ns | 135 ns | 151 ns | 53 ns | met |
+| wake, gain within 1 dB of final | 200 ns or less | 77 ns | 135 ns | 152 ns | 53 ns | met |
 | power-down current, clock running | 5 uA or less |  |  |  | 0.47 uA | met |
 | power-down current drift over its window | 0.25 uA or less |  |  |  | 0.014 uA | met |
 | power after calibration | 25 mW or less | 22.5 mW |  |  |  | met |
