@@ -25,7 +25,8 @@ venable enable_source 0 pwl(0 0 10n 0 11n {vdd} 1550n {vdd} 1551n 0 2000n 0 2001
 xenable enable_source 0 0 driver driver en sky130_fd_sc_hd__buf_2
 
 * 1 GHz tone of -40 dBm available, from before the wake
-vtone tone 0 sin(0 6.3m 1g 1950n)
+.param tone_start=1950n
+vtone tone 0 sin(0 6.3m 1g {tone_start})
 rsource tone port_in 50
 cblock_in port_in rf_in 100p
 cpad_in rf_in 0 100f
@@ -35,7 +36,7 @@ cpad_in rf_in 0 100f
 * steps over it in up to 0.5 ns. A 1 V, 3 GHz sine on an ideal capacitor, starting with the tone, holds the steps
 * near 20 ps through the tone window only. A 20 ps maximum step over the whole run took 18 minutes at tt, against
 * 7 minutes with the pacer (note on the time step of the wake bench).
-vpace pace 0 sin(0 1 3g 1950n)
+vpace pace 0 sin(0 1 3g {tone_start})
 cpace pace 0 1p
 
 xdut rf_in rf_out vdda vccd 0 clk rst_n en cal_start cal_done code0 code1 code2 code3 code4 tabard_lna
@@ -66,7 +67,7 @@ shold_out rf_out hold_out hold_gate 0 holdswitch
 set wr_singlescale
 set wr_vecnames
 save v(memory_in) v(memory_out) v(tone) v(port_out) v(cal_done) v(en)
-* the tone needs small steps, which ngspice does not take for a sine source on its own
+* largest step 0.5 ns, the default; the pacer holds the steps near 20 ps in the tone window
 tran 0.5n 2450n
 let sleep_rf_in_mv = v(memory_in)[0] * 1e3
 let sleep_rf_out_mv = v(memory_out)[0] * 1e3
