@@ -21,4 +21,5 @@ With the StrongARM comparator and the extracted core the run grew longer. In the
 larger second-stage loads (`make signoff SIGNOFF_FLAGS="-j 7"`), the fast_hot run had not finished after 40 minutes,
 and the rows pd_current and pd_settled gave no value. The same fast_hot deck, run by hand beside two to four other
 simulations, took 43 minutes and gave 0.475 uA, a drift of 0.014 uA and code 16. The bench's limit is now 90
-minutes.
+minutes. In .ci/run on clean clones of 12a1d6f and ef481f8, where it ran last with no other simulation beside
+it, the run took 20 and 22 minutes.
