@@ -9,7 +9,8 @@ SIGNOFF_FLAGS ?=
 RUN_SIGNOFF = status=0; for config in $(CONFIGS); do signoff run $(SIGNOFF_FLAGS) $$config || status=1; done; \
 	$(AFTER_SIGNOFF) $(MAKE) -s pending; exit $$status
 
-.PHONY: all venv rtl synth gmid gds layout-png sizes test typical s11-sweep noise-breakdown crossings signoff pending check clean
+.PHONY: all venv rtl synth gmid gds layout-png sizes test typical s11-sweep noise-breakdown crossings routed-lna \
+	touchstone datasheet-plots datasheet-table iip3-check signoff pending check clean
 
 all: rtl synth gmid gds
 
@@ -76,6 +77,45 @@ crossings: all
 noise-breakdown: all
 	signoff sim signoff/tabard_lna.toml noise --corner $(CORNER) --samples 0 --out build/noise-breakdown
 	$(PYTHON) tools/sweep_tables.py noise build/noise-breakdown --corners $(CORNER)
+
+KIT_VERILOG := $(KIT_LIB)/verilog
+ROUTED_NETLIST := build/routed_flow/spec/flow/tt/orfs/results/sky130hd/cal_sar/base/6_final.v
+
+# the routed cal_sar beside the RTL in the lna bench at tt, outside CI
+routed-lna: venv rtl synth gds build/routed/cal_sar_routed.vvp
+	CAL_SAR_VVP=build/routed/cal_sar_routed.vvp signoff sim signoff/tabard_lna.toml lna --corner tt --samples 0 --out build/routed_lna
+	signoff sim signoff/tabard_lna.toml lna --corner tt --samples 0 --out build/routed_lna_rtl
+
+$(ROUTED_NETLIST): rtl/cal_sar.sv flow/cal_sar/config.mk flow/cal_sar/constraint.sdc flow/cal_sar/timing.tcl benches/flow.py
+	signoff sim signoff/tabard_lna.toml flow --out build/routed_flow
+
+# ngspice lowers the case of d_cosim's paths, so the view keeps a lower-case name
+build/routed/cal_sar_routed.vvp: $(ROUTED_NETLIST) rtl/cal_sar_cosim.sv
+	mkdir -p build/routed
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s cal_sar_cosim -o $@ \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $< rtl/cal_sar_cosim.sv
+
+# S-parameters of the calibrated amplifier at the four corners as Touchstone files, not committed
+touchstone: all
+	signoff sim signoff/tabard_lna.toml lna --corner $(CORNERS) --samples 0 --out build/touchstone-run
+	$(PYTHON) tools/touchstone.py build/touchstone-run --corners $(CORNERS) --out build/touchstone \
+		--run "signoff sim of the lna bench on $$(git describe --always --dirty)"
+
+# curves and results table of a signoff run, RUN=build/signoff/tabard_lna for instance;
+# RUN_NAME is printed on every figure
+RUN_NAME ?= signoff run in $(RUN)
+datasheet-plots:
+	$(if $(RUN),,$(error give the run folder, for instance RUN=build/signoff/tabard_lna))
+	MPLCONFIGDIR=build/matplotlib $(PYTHON) tools/datasheet_plots.py $(RUN) --run "$(RUN_NAME)" $(PLOT_FLAGS)
+
+datasheet-table:
+	$(if $(RUN),,$(error give the run folder, for instance RUN=build/signoff/tabard_lna))
+	$(PYTHON) tools/datasheet_table.py $(RUN) --run "$(RUN_NAME)"
+
+# two tones on the transistors at tt against the model's intercept, outside CI
+iip3-check: all
+	signoff sim signoff/tabard_lna.toml model --corner tt --samples 0 --out build/iip3-model
+	signoff sim tools/two_tone.toml two_tone --corner tt --samples 0 --out build/iip3-two-tone
 
 signoff: all
 	$(RUN_SIGNOFF)

@@ -52,7 +52,7 @@ the run or test that covers it. Findings R1 to R8 are from the first review; C1 
      - medium
      - a calibration runs whenever en is high and no valid code is held; a low level of en clears the search
        asynchronously and restores the previous code.
-     - wake bench (en high at reset); logic bench cases for glitches and cal_start while busy (not built yet)
+     - wake bench (en high at reset); logic bench cases for en glitches during each bit and cal_start while busy
    * - R7
      - At x = 0.45 V the current sink cannot be both saturated and quiet.
      - medium
@@ -86,7 +86,7 @@ the run or test that covers it. Findings R1 to R8 are from the first review; C1 
      - medium
      - a latch-based clock gate (sky130_fd_sc_hd__dlclkp), so a started pulse completes; the result is built in
        a spare code register and committed by one select flop, with its valid bit beside it.
-     - logic bench case (not built yet)
+     - logic bench, en falling at offsets around the commit edge (calibration request note)
 
 Changes to the plan
 -------------------

@@ -63,14 +63,16 @@ module cal_sar (
         if (!run_n) enabled <= 1'b0;
         else        enabled <= 1'b1;
 
+    // Cleared to ones, so a cal_start already high when en rises is not taken for an edge.
     always_ff @(posedge gclk or negedge run_n)
-        if (!run_n) start_sync <= 3'b100;
+        if (!run_n) start_sync <= 3'b111;
         else        start_sync <= {start_sync[1:0], cal_start};
 
+    // The request is cleared only where select commits, so en falling at the commit edge keeps both or neither.
     always_ff @(posedge gclk or negedge rst_n)
-        if (!rst_n)                      pending <= 1'b0;
-        else if (commit)                 pending <= 1'b0;
-        else if (start_edge && !busy)    pending <= 1'b1;
+        if (!rst_n)                           pending <= 1'b0;
+        else if (run_n && commit)             pending <= 1'b0;
+        else if (run_n && start_edge && !busy) pending <= 1'b1;
 
     // search
     always_ff @(posedge gclk or negedge run_n)

@@ -42,10 +42,14 @@ def kit_cells():
 
 
 def logic_model(setting):
-    """The compiled cal_sar, linked into the run folder under a lower-case name (ngspice lowers sim_args)."""
-    built = ROOT / "build/rtl/cal_sar.vvp"
+    """The compiled cal_sar, linked into the run folder under a lower-case name (ngspice lowers sim_args).
+
+    CAL_SAR_VVP names another compiled view, such as the routed netlist, in place of the RTL's.
+    """
+    other = os.environ.get("CAL_SAR_VVP")
+    built = ROOT / other if other else ROOT / "build/rtl/cal_sar.vvp"
     if not built.is_file():
-        raise BenchError(f"{built} is missing: run make rtl")
+        raise BenchError(f"{built} is missing: " + ("check CAL_SAR_VVP" if other else "run make rtl"))
     link = setting.folder / "cal_sar.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(built)

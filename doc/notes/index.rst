@@ -22,3 +22,6 @@ Each note records a failure met while building the amplifier, its cause and its 
    gate_level_search
    comparator_offset
    crossings
+   calibration_request
+   routed_logic
+   model_solver

@@ -1,0 +1,632 @@
+`timescale 1ns / 1ps
+
+module cal_sar_tb;
+
+    localparam real HALF_NS = 25.0;
+    localparam real PERIOD_NS = 2.0 * HALF_NS;
+    localparam real DECIDE_NS = 10.0;
+    localparam logic [4:0] RESET_CODE = 5'b10000;
+    localparam int STEP_NA = 250;
+    // rising edges from the request to cal_done: after reset or en, and after cal_start
+    localparam int CAL_EDGES = 27;
+    localparam int START_EDGES = 29;
+    localparam int CAL_LIMIT = 40;
+    localparam int HOLD_EDGES = 40;
+    localparam int AWAIT_LIMIT = 400;
+    localparam int EDGE_LIMIT = 200000;
+    localparam real TIME_LIMIT_NS = 20.0e6;
+    // codes that differ in every bit, so a mix of the two is seen
+    localparam logic [4:0] OLD_CODE = 5'b01010;
+    localparam logic [4:0] NEW_CODE = 5'b10101;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       en = 1'b1;
+    logic       cal_start = 1'b0;
+    logic       cmp_out = 1'b0;
+    logic [4:0] code;
+    logic       cal_done, rep_en, sample, step, cmp_clk;
+
+    cal_sar dut (
+        .clk(clk), .rst_n(rst_n), .en(en), .cal_start(cal_start), .cmp_out(cmp_out),
+        .code(code), .cal_done(cal_done), .rep_en(rep_en), .sample(sample), .step(step), .cmp_clk(cmp_clk)
+    );
+
+    // clock, stopped in whichever level it holds when clock_on falls
+    logic clock_on = 1'b1;
+
+    always #(HALF_NS) if (clock_on) clk = !clk;
+
+    // replica and comparator: the trial code keeps its bit while its current is at or below the balance
+    int target = 0;
+    int trial_na;
+    int balance_na;
+
+    assign trial_na   = int'(code) * STEP_NA;
+    assign balance_na = target * STEP_NA;
+
+    always @(posedge cmp_clk) cmp_out <= #(DECIDE_NS) (trial_na <= balance_na);
+
+    // edge, compare and cal_done records
+    int  edges = 0;
+    int  mark = 0;
+    int  compares = 0;
+    real edge_time = 0.0;
+    real done_time = -1.0;
+
+    always @(posedge clk) begin
+        edges++;
+        edge_time = $realtime;
+    end
+
+    always @(posedge cmp_clk) compares++;
+    always @(posedge cal_done) done_time = $realtime;
+
+    // checks
+    int checks = 0;
+    int failures = 0;
+    string scene = "";
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL %0.3f ns, %s: %s", $realtime, scene, what);
+        end
+    endtask
+
+    function automatic bit known();
+        return (^{code, cal_done, rep_en, sample, step, cmp_clk}) !== 1'bx;
+    endfunction
+
+    function automatic bit idle_controls();
+        return rep_en === 1'b0 && sample === 1'b0 && step === 1'b0 && cmp_clk === 1'b0;
+    endfunction
+
+    function automatic string outputs();
+        return $sformatf("code=%b cal_done=%b rep_en=%b sample=%b step=%b cmp_clk=%b",
+                         code, cal_done, rep_en, sample, step, cmp_clk);
+    endfunction
+
+    // monitors, sampled 1 ns after every clock edge
+    int         unknown_samples = 0;
+    int         moved_samples = 0;
+    bit         held_done = 1'b0;
+    logic [4:0] held_code = '0;
+
+    always @(posedge clk) begin
+        #1;
+        if (!known()) begin
+            unknown_samples++;
+            $display("FAIL %0.3f ns, %s: unknown output, %s", $realtime, scene, outputs());
+        end
+        if (held_done && cal_done === 1'b1 && code !== held_code) begin
+            moved_samples++;
+            $display("FAIL %0.3f ns, %s: code moved from %b to %b under cal_done", $realtime, scene, held_code, code);
+        end
+        held_done = cal_done === 1'b1;
+        held_code = code;
+    end
+
+    // run bounds
+    always @(posedge clk)
+        if (edges > EDGE_LIMIT) begin
+            $display("FAIL logic bench: more than %0d clock edges", EDGE_LIMIT);
+            $fatal(1, "edge limit");
+        end
+
+    initial begin
+        #(TIME_LIMIT_NS);
+        $display("FAIL logic bench: simulation time passed %0.0f ns", TIME_LIMIT_NS);
+        $fatal(1, "time limit");
+    end
+
+    // stimulus
+    task automatic next_edge();
+        @(posedge clk);
+        #1;
+    endtask
+
+    task automatic skip(input int count);
+        repeat (count) next_edge();
+    endtask
+
+    task automatic after_edge(input real delay_ns);
+        @(posedge clk);
+        #(delay_ns);
+    endtask
+
+    // Steps edge by edge until cal_done rises after having been low.
+    task automatic finish(input int limit);
+        bit seen_low;
+        bit done;
+        int count;
+        seen_low = cal_done !== 1'b1;
+        done = 1'b0;
+        count = 0;
+        while (count < limit && !done) begin
+            next_edge();
+            count++;
+            if (cal_done !== 1'b1) seen_low = 1'b1;
+            else if (seen_low) done = 1'b1;
+        end
+    endtask
+
+    // Steps a number of edges and counts falls of cal_done, each of which starts a calibration.
+    task automatic watch(input int count, output int starts);
+        bit was_done;
+        starts = 0;
+        was_done = cal_done === 1'b1;
+        repeat (count) begin
+            next_edge();
+            if (was_done && cal_done !== 1'b1) starts++;
+            was_done = cal_done === 1'b1;
+        end
+    endtask
+
+    // Returns at the edge where cmp_clk rises (or falls) for the given bit, counted from the call.
+    bit reached;
+
+    task automatic await_bit(input int index, input bit falling);
+        reached = 1'b0;
+        fork
+            begin
+                repeat (5 - index)
+                    if (falling) @(negedge cmp_clk);
+                    else @(posedge cmp_clk);
+                reached = 1'b1;
+            end
+            repeat (AWAIT_LIMIT) @(posedge clk);
+        join_any
+        disable fork;
+        check(reached, $sformatf("cmp_clk never %s for bit %0d", falling ? "fell" : "rose", index));
+    endtask
+
+    task automatic check_result(input logic [4:0] expected_code, input int expected_edges);
+        int taken;
+        taken = edges - mark;
+        check(taken == expected_edges, $sformatf("cal_done rose %0d edges after the request, expected %0d", taken,
+                                                 expected_edges));
+        check(taken <= CAL_LIMIT, $sformatf("calibration took %0d edges, limit %0d", taken, CAL_LIMIT));
+        check(code === expected_code && cal_done === 1'b1,
+              $sformatf("result %b, expected %b with cal_done, %s", code, expected_code, outputs()));
+        check(done_time == edge_time, $sformatf("cal_done rose at %0.3f ns, clock edge at %0.3f ns", done_time,
+                                                edge_time));
+        check(idle_controls(), $sformatf("replica controls active after the result, %s", outputs()));
+    endtask
+
+    task automatic check_held(input logic [4:0] expected_code);
+        int starts;
+        watch(HOLD_EDGES, starts);
+        check(starts == 0 && code === expected_code && cal_done === 1'b1,
+              $sformatf("result not held, %0d calibrations followed, %s", starts, outputs()));
+    endtask
+
+    // reset released 10 ns after an edge, with en high
+    task automatic reset_pulse(input logic [4:0] found);
+        after_edge(10.0);
+        rst_n = 1'b0;
+        en = 1'b1;
+        cal_start = 1'b0;
+        skip(2);
+        target = int'(found);
+        compares = 0;
+        after_edge(10.0);
+        rst_n = 1'b1;
+        mark = edges;
+    endtask
+
+    task automatic power_on(input logic [4:0] found);
+        reset_pulse(found);
+        finish(CAL_LIMIT);
+        check(edges - mark == CAL_EDGES && code === found && cal_done === 1'b1,
+              $sformatf("power-on calibration to %b: %0d edges, %s", found, edges - mark, outputs()));
+    endtask
+
+    task automatic request(input logic [4:0] found);
+        target = int'(found);
+        compares = 0;
+        after_edge(10.0);
+        cal_start = 1'b1;
+        mark = edges;
+        skip(3);
+        cal_start = 1'b0;
+    endtask
+
+    function automatic real glitch_width(input int index);
+        case (index)
+            0: return 2.0;
+            1: return 5.0;
+            2: return 10.0;
+            3: return 20.0;
+            default: return 30.0;
+        endcase
+    endfunction
+
+    function automatic real fall_offset_ps(input int index);
+        case (index)
+            0: return -26000.0;
+            1: return -1000.0;
+            2: return -100.0;
+            3: return -3.0;
+            4: return -2.0;
+            5: return -1.0;
+            6: return 0.0;
+            7: return 1.0;
+            8: return 2.0;
+            9: return 3.0;
+            10: return 100.0;
+            11: return 1000.0;
+            12: return 24000.0;
+            default: return 26000.0;
+        endcase
+    endfunction
+
+    // cases
+    task automatic every_target();
+        for (int found = 0; found < 32; found++) begin
+            scene = $sformatf("search after reset, target %0d", found);
+            reset_pulse(5'(found));
+            finish(CAL_LIMIT);
+            check_result(5'(found), CAL_EDGES);
+            check(compares == 5, $sformatf("%0d compares, expected 5", compares));
+            check_held(5'(found));
+
+            scene = $sformatf("search after cal_start, target %0d", 31 - found);
+            request(5'(31 - found));
+            finish(CAL_LIMIT);
+            check_result(5'(31 - found), START_EDGES);
+            check(compares == 5, $sformatf("%0d compares, expected 5", compares));
+            check_held(5'(31 - found));
+        end
+    endtask
+
+    // The RTL acts on a rise of cal_start at the third clock edge after it, through its synchroniser, and drops it
+    // if the search is busy then. A rise in the last two cycles of a search is seen idle and queues one more search.
+    task automatic start_while_busy();
+        int starts;
+        bit queued;
+        for (int rise = 1; rise <= CAL_EDGES; rise++) begin
+            scene = $sformatf("cal_start after edge %0d of a search after reset", rise);
+            queued = rise >= CAL_EDGES - 2;
+            reset_pulse(5'd9);
+            fork
+                begin
+                    repeat (rise) @(posedge clk);
+                    #10;
+                    cal_start = 1'b1;
+                    repeat (3) @(posedge clk);
+                    #10;
+                    cal_start = 1'b0;
+                end
+                finish(CAL_LIMIT);
+            join
+            check(edges - mark >= CAL_EDGES && code === 5'd9 && cal_done === 1'b1,
+                  $sformatf("first search, %s", outputs()));
+            target = 22;
+            watch(2 * CAL_LIMIT, starts);
+            check(starts == int'(queued), $sformatf("%0d calibrations followed, expected %0d", starts, queued));
+            check(code === (queued ? 5'd22 : 5'd9) && cal_done === 1'b1, $sformatf("final %s", outputs()));
+        end
+
+        scene = "cal_start during a search started by cal_start";
+        power_on(5'd4);
+        request(5'd27);
+        skip(10);
+        cal_start = 1'b1;
+        skip(2);
+        cal_start = 1'b0;
+        finish(CAL_LIMIT);
+        check_result(5'd27, START_EDGES);
+        watch(2 * CAL_LIMIT, starts);
+        check(starts == 0 && code === 5'd27, $sformatf("%0d calibrations followed, %s", starts, outputs()));
+
+        // a rise of cal_start with en low is no request, whether it falls before the wake or is held through it
+        for (int held = 0; held < 2; held++) begin
+            scene = held != 0 ? "cal_start raised with en low and held through the wake"
+                              : "cal_start pulsed with en low";
+            power_on(5'd11);
+            target = 24;
+            after_edge(10.0);
+            en = 1'b0;
+            skip(4);
+            cal_start = 1'b1;
+            skip(4);
+            if (held == 0) cal_start = 1'b0;
+            skip(4);
+            check(code === 5'd11 && cal_done === 1'b1 && idle_controls(), $sformatf("asleep, %s", outputs()));
+            after_edge(10.0);
+            en = 1'b1;
+            watch(2 * CAL_LIMIT, starts);
+            check(starts == 0 && code === 5'd11 && cal_done === 1'b1,
+                  $sformatf("%0d calibrations after the wake, %s", starts, outputs()));
+            cal_start = 1'b0;
+            skip(4);
+        end
+    endtask
+
+    // en falls around the edge that stores bit 0 with the valid bit, and around the commit edge two periods later
+    task automatic fall_at_commit();
+        real offset_ns;
+        real edge_ns;
+        int starts;
+        bit commit;
+        bit committed;
+        for (int which = 0; which < 2; which++)
+            for (int index = 0; index < 14; index++) begin
+                commit = which == 1;
+                offset_ns = fall_offset_ps(index) / 1000.0;
+                scene = $sformatf("en falls %0.3f ns from the %s edge", offset_ns, commit ? "commit" : "store");
+                power_on(OLD_CODE);
+                request(NEW_CODE);
+
+                // bit 1 compare, then four periods to the store edge
+                await_bit(1, 1'b1);
+                edge_ns = $realtime + 4.0 * PERIOD_NS + (commit ? 2.0 * PERIOD_NS : 0.0);
+                #(edge_ns + offset_ns - $realtime);
+                en = 1'b0;
+
+                #100;
+                committed = code === NEW_CODE;
+                check(known() && (code === OLD_CODE || code === NEW_CODE),
+                      $sformatf("code is neither the old %b nor the new %b, %s", OLD_CODE, NEW_CODE, outputs()));
+                check(cal_done === 1'b1, $sformatf("cal_done low with both codes complete, %s", outputs()));
+                check(offset_ns == 0.0 || committed == (commit && offset_ns > 0.0),
+                      $sformatf("en low %s the edge left the %s code", offset_ns > 0.0 ? "after" : "before",
+                                committed ? "new" : "old"));
+                check(idle_controls(), $sformatf("search not cleared with en low, %s", outputs()));
+                #210;
+                check(code === (committed ? NEW_CODE : OLD_CODE) && cal_done === 1'b1,
+                      $sformatf("code moved with en low, %s", outputs()));
+
+                en = 1'b1;
+                watch(CAL_LIMIT, starts);
+                check(starts == int'(!committed), $sformatf("%0d calibrations after en rose, expected %0d", starts,
+                                                           !committed));
+                check(code === NEW_CODE && cal_done === 1'b1, $sformatf("final %s", outputs()));
+            end
+    endtask
+
+    // Short low pulses of en in each bit, before a valid code exists and after. Each pulse starts from the edge
+    // where cmp_clk rises: with clk high, with clk low, across the falling edge or across the compare edge.
+    task automatic glitches();
+        real width;
+        real start_ns;
+        logic [4:0] previous;
+        logic valid;
+        bit recalibrate;
+        for (int pass = 0; pass < 2; pass++)
+            for (int index = 4; index >= 0; index--)
+                for (int place = 0; place < 4; place++)
+                    for (int size = 0; size < 5; size++) begin
+                        recalibrate = pass == 1;
+                        width = glitch_width(size);
+                        case (place)
+                            0: start_ns = 5.0;
+                            1: start_ns = 27.0;
+                            2: start_ns = HALF_NS - width / 2.0;
+                            default: start_ns = PERIOD_NS - width / 2.0;
+                        endcase
+                        scene = $sformatf("%0.0f ns en pulse %0.1f ns after the bit %0d strobe of a %s", width,
+                                          start_ns, index, recalibrate ? "recalibration" : "search after reset");
+                        if (recalibrate) begin
+                            power_on(OLD_CODE);
+                            previous = OLD_CODE;
+                            valid = 1'b1;
+                            request(NEW_CODE);
+                        end else begin
+                            reset_pulse(NEW_CODE);
+                            previous = RESET_CODE;
+                            valid = 1'b0;
+                        end
+
+                        await_bit(index, 1'b0);
+                        #(start_ns);
+                        en = 1'b0;
+                        #(width / 2.0);
+                        check(code === previous && cal_done === valid,
+                              $sformatf("previous code %b with cal_done %b not shown, %s", previous, valid, outputs()));
+                        check(idle_controls(), $sformatf("search not cleared, %s", outputs()));
+                        #(width / 2.0);
+                        en = 1'b1;
+                        mark = edges;
+                        compares = 0;
+                        finish(CAL_LIMIT);
+                        check_result(NEW_CODE, CAL_EDGES);
+                        check(compares == 5, $sformatf("%0d compares after en rose, expected 5", compares));
+                    end
+    endtask
+
+    task automatic hold_stopped(input logic [4:0] expected_code, input logic expected_done, input logic expected_busy,
+                                input string what);
+        logic [9:0] frozen;
+        bit moved;
+        moved = 1'b0;
+        #1;
+        frozen = {code, cal_done, rep_en, sample, step, cmp_clk};
+        repeat (5) begin
+            #97;
+            if ({code, cal_done, rep_en, sample, step, cmp_clk} !== frozen) moved = 1'b1;
+        end
+        check(!moved && known(), $sformatf("outputs moved with the clock stopped, %s, %s", what, outputs()));
+        check(code === expected_code && cal_done === expected_done && rep_en === expected_busy,
+              $sformatf("expected code %b cal_done %b rep_en %b with the clock stopped, %s, %s",
+                        expected_code, expected_done, expected_busy, what, outputs()));
+    endtask
+
+    task automatic stop_clock(input bit high);
+        if (high) @(posedge clk);
+        else @(negedge clk);
+        #5;
+        clock_on = 1'b0;
+        #(PERIOD_NS);
+        check(clk === high, $sformatf("clock did not stop %s", high ? "high" : "low"));
+    endtask
+
+    task automatic restart_clock();
+        #3;
+        clock_on = 1'b1;
+    endtask
+
+    task automatic clock_absent();
+        int starts;
+        logic [4:0] trial;
+        bit high;
+        for (int level = 0; level < 2; level++) begin
+            high = level == 1;
+
+            // mid-search with en high: the search waits and goes on, and a cal_start pulse is not seen
+            scene = $sformatf("clock stopped %s in bit 2, cal_start pulsed", high ? "high" : "low");
+            power_on(5'd3);
+            request(5'd28);
+            await_bit(2, 1'b0);
+            #20;
+            stop_clock(high);
+            trial = code;
+            compares = 0;
+            hold_stopped(trial, 1'b0, 1'b1, "search");
+            cal_start = 1'b1;
+            hold_stopped(trial, 1'b0, 1'b1, "cal_start high");
+            cal_start = 1'b0;
+            hold_stopped(trial, 1'b0, 1'b1, "cal_start low");
+            restart_clock();
+            finish(CAL_LIMIT);
+            check_result(5'd28, START_EDGES);
+            check(compares == 2, $sformatf("%0d compares after the clock returned, expected 2", compares));
+            check_held(5'd28);
+
+            // mid-search, en pulsed low: the previous code at once, and a search from the start on the clock's return
+            scene = $sformatf("clock stopped %s in bit 3, en pulsed low", high ? "high" : "low");
+            power_on(5'd12);
+            request(5'd19);
+            await_bit(3, 1'b0);
+            #30;
+            stop_clock(high);
+            en = 1'b0;
+            hold_stopped(5'd12, 1'b1, 1'b0, "en low");
+            cal_start = 1'b1;
+            hold_stopped(5'd12, 1'b1, 1'b0, "en low, cal_start high");
+            cal_start = 1'b0;
+            hold_stopped(5'd12, 1'b1, 1'b0, "en low, cal_start low");
+            en = 1'b1;
+            mark = edges;
+            hold_stopped(5'd12, 1'b1, 1'b0, "en high");
+            compares = 0;
+            restart_clock();
+            finish(CAL_LIMIT);
+            check_result(5'd19, CAL_EDGES);
+            check(compares == 5, $sformatf("%0d compares, expected 5", compares));
+
+            // idle, rst_n pulsed: 10000 at once, and a calibration on the clock's return
+            scene = $sformatf("clock stopped %s while idle, rst_n pulsed", high ? "high" : "low");
+            power_on(5'd25);
+            target = 6;
+            stop_clock(high);
+            hold_stopped(5'd25, 1'b1, 1'b0, "idle");
+            rst_n = 1'b0;
+            hold_stopped(RESET_CODE, 1'b0, 1'b0, "rst_n low");
+            rst_n = 1'b1;
+            mark = edges;
+            hold_stopped(RESET_CODE, 1'b0, 1'b0, "rst_n high");
+            restart_clock();
+            finish(CAL_LIMIT);
+            check_result(5'd6, CAL_EDGES);
+
+            // idle, cal_start raised and held: one calibration on the clock's return
+            scene = $sformatf("clock stopped %s while idle, cal_start raised", high ? "high" : "low");
+            power_on(5'd17);
+            target = 2;
+            stop_clock(high);
+            cal_start = 1'b1;
+            mark = edges;
+            hold_stopped(5'd17, 1'b1, 1'b0, "cal_start high");
+            restart_clock();
+            skip(4);
+            cal_start = 1'b0;
+            finish(CAL_LIMIT);
+            check_result(5'd2, START_EDGES);
+            check_held(5'd2);
+        end
+    endtask
+
+    task automatic reset_while_busy();
+        string where;
+        bit recalibrate;
+        for (int pass = 0; pass < 2; pass++)
+            for (int index = 5; index >= -1; index--) begin
+                recalibrate = pass == 1;
+                if (index == 5) where = "settling";
+                else if (index < 0) where = "final cycles";
+                else where = $sformatf("bit %0d", index);
+                scene = $sformatf("rst_n low in the %s of a %s", where,
+                                  recalibrate ? "recalibration" : "search after reset");
+                if (recalibrate) begin
+                    power_on(5'd29);
+                    request(5'd13);
+                end else begin
+                    reset_pulse(5'd13);
+                end
+                if (index == 5) skip(recalibrate ? 2 : 3);
+                else if (index >= 0) await_bit(index, 1'b0);
+                else await_bit(0, 1'b1);
+                #20;
+                rst_n = 1'b0;
+                #1;
+                check(code === RESET_CODE && cal_done === 1'b0,
+                      $sformatf("reset did not give 10000 with cal_done low, %s", outputs()));
+                check(idle_controls(), $sformatf("search not cleared by reset, %s", outputs()));
+                skip(2);
+                check(code === RESET_CODE && cal_done === 1'b0 && idle_controls(), $sformatf("reset not held, %s",
+                                                                                             outputs()));
+                target = 20;
+                compares = 0;
+                after_edge(10.0);
+                rst_n = 1'b1;
+                mark = edges;
+                finish(CAL_LIMIT);
+                check_result(5'd20, CAL_EDGES);
+                check(compares == 5, $sformatf("%0d compares, expected 5", compares));
+                check_held(5'd20);
+            end
+
+        // en low through reset: 10000 and no search until en rises
+        for (int found = 7; found < 32; found += 8) begin
+            scene = $sformatf("en low through reset, target %0d", found);
+            after_edge(10.0);
+            rst_n = 1'b0;
+            en = 1'b0;
+            skip(2);
+            target = found;
+            compares = 0;
+            after_edge(10.0);
+            rst_n = 1'b1;
+            skip(HOLD_EDGES);
+            check(code === RESET_CODE && cal_done === 1'b0 && idle_controls() && compares == 0,
+                  $sformatf("search with en low after reset, %s", outputs()));
+            after_edge(10.0);
+            en = 1'b1;
+            mark = edges;
+            finish(CAL_LIMIT);
+            check_result(5'(found), CAL_EDGES);
+            check(compares == 5, $sformatf("%0d compares, expected 5", compares));
+            check_held(5'(found));
+        end
+    endtask
+
+    initial begin
+        skip(2);
+        every_target();
+        start_while_busy();
+        fall_at_commit();
+        glitches();
+        clock_absent();
+        reset_while_busy();
+
+        scene = "every edge";
+        check(unknown_samples == 0, $sformatf("%0d samples with unknown outputs", unknown_samples));
+        check(moved_samples == 0, $sformatf("%0d samples where the code moved under cal_done", moved_samples));
+        $display("logic bench: %0d checks, %0d failures, %0d clock edges", checks, failures, edges);
+        $finish;
+    end
+
+endmodule
