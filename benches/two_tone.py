@@ -11,7 +11,7 @@ import lna  # noqa: E402
 from tabard import bench, wrdata  # noqa: E402
 
 TONES = (1.00e9, 1.02e9)
-POWERS_DBM = (-30.0, -20.0)
+POWERS_DBM = (-24.0, -18.0)
 WINDOW_NS = (150.0, 250.0)
 STEP_PS = 2
 SOURCE_OHMS = 50.0
@@ -41,12 +41,17 @@ def main():
     for power in POWERS_DBM:
         amplitude = tone_amplitude(power)
         label = f"{abs(power):.0f}"
+        bits = " ".join(f"held_code{bit}={(code >> bit) & 1}" for bit in range(5))
         deck = f"""{bench.netlist(setting, held)}
-{bench.held(code, replica=0).replace("vport1 port_in 0 dc 0 ac 1 portnum 1 z0 50", "").replace("vport2 port_out 0 dc 0 ac 0 portnum 2 z0 50", "")}
+.param {bits} held_replica=0
+{bench.sources(reset="{vdd}", enable="{vdd}", start="0")}
 vtone1 tone1 0 sin(0 {amplitude:.6g} {TONES[0]:.6g})
 vtone2 tone2 tone1 sin(0 {amplitude:.6g} {TONES[1]:.6g})
 rsource tone2 port_in {SOURCE_OHMS}
 rload port_out 0 {SOURCE_OHMS}
+.control
+set wr_singlescale
+set wr_vecnames
 save v(port_out)
 tran {STEP_PS}p {WINDOW_NS[1]}n 0 {STEP_PS}p
 linearize v(port_out)

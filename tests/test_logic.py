@@ -1,18 +1,8 @@
 """Summary parsing of the logic bench on known, garbled and missing testbench output."""
-import importlib.util
-from pathlib import Path
 
 import pytest
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
+from bench_module import load
 
 logic = load("logic")
 FULL = logic.CHECKS

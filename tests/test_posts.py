@@ -1,20 +1,10 @@
 """Post-processors of the wake and start-up benches on synthetic records with known events."""
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
+from bench_module import load
 
 wake_post = load("wake_post")
 startup_post = load("startup_post")

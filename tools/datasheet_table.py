@@ -13,6 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 ABOUT_LENGTH = 100
 EXTRACTED = re.compile(r"^\*\s*(\S+), extracted by", re.M)
+# benches that simulate no analog cells: the model, the logic in Icarus and Verilator, and the routed logic
+LOGIC_SOURCES = {"model": "model", "logic": "RTL", "flow": "routed"}
 
 
 class DatasheetError(ValueError):
@@ -131,9 +133,9 @@ def read_values(path, corners):
 
 
 def source(run, row, corners):
-    """model, layout (lna_core extracted) or schematic, from the cells that the row's bench simulated."""
-    if row.bench == "model":
-        return "model"
+    """model, RTL, routed, layout (lna_core extracted) or schematic, from the cells that the row's bench simulated."""
+    if row.bench in LOGIC_SOURCES:
+        return LOGIC_SOURCES[row.bench]
     kinds = set()
     for corner in corners:
         folders = [Path(run, "spec", row.bench, corner)] + sorted(Path(run, "spec", row.bench).glob(f"{corner}_*"))

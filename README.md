@@ -11,6 +11,9 @@ measured at two currents against the reference, and a StrongARM comparator behin
 stages decides each bit for a successive-approximation search in SystemVerilog, clocked at 20 MHz. The code is kept
 through power-down, and the amplifier wakes into specification without calibrating again.
 
+The datasheet, doc/datasheet.rst, gives the pins, operating conditions, every row at every corner with its margin,
+the typical curves, the model, the logic and its flow, the layout and the power-down sequencing.
+
 ## Block diagram
 
 ```
@@ -35,6 +38,56 @@ through power-down, and the amplifier wakes into specification without calibrati
  cal_replica + cal_comparator: replica of M_cg on vg_src, held against live
  cal_sar: clock gate, search, two code banks and a select flop
 ```
+
+## Results
+
+Figures from the `signoff run signoff/tabard_lna.toml` of `make check` in .ci/run, on a clean clone of commit
+ba89b33 with an empty HOME (25 December 2026, 40 minutes for the whole of CI); the design is the same in the commit
+that carries this table. lna_core is extracted from its drawn layout (capacitance only) and the other blocks are
+simulated from their schematics, at the corners of the specification: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V,
+85 C, high R and C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
+Where a row has mismatch samples, the worst sample is given.
+
+| Row | Limit | tt | slow_hot | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| gain at 1 GHz after calibration, sleep and wake, transient (function) | 10 dB or more | 14.14 dB | 14.20 dB | 13.19 dB | 13.92 dB | met |
+| least S21, 0.3 to 2.5 GHz | 10 dB or more | 11.45 dB | 10.94 dB | 10.11 dB | 11.58 dB | met |
+| greatest noise figure, 0.3 to 2.5 GHz | 5 dB or less | 4.40 dB | 5.21 dB | 3.98 dB | 5.02 dB | missed |
+| greatest S11 after calibration | -8 dB or less | -8.94 dB | -8.17 dB | -8.93 dB | -8.63 dB | met |
+| greatest S11, 20 mismatch samples at each corner | -8 dB or less | -8.90 dB | -8.15 dB | -8.88 dB | -8.55 dB | met |
+| greatest S11 at the reset code (reported) |  | -8.94 dB | -8.15 dB | -8.86 dB | -8.63 dB |  |
+| calibration time, 20 MHz cycles | 40 or less | 26.4 | 26.4 | 26.4 | 26.4 | met |
+| calibrated code | 1 to 30 | 16 | 20 | 18 | 16 | met |
+| calibrated code over 20 mismatch samples (reported) |  | 13 to 18 | 18 to 22 | 15 to 21 | 13 to 18 |  |
+| wake, gain within 1 dB of final | 200 ns or less | 77 ns | 135 ns | 152 ns | 53 ns | met |
+| power-down current, clock running | 5 uA or less |  |  |  | 0.47 uA | met |
+| power-down current drift over its window | 0.25 uA or less |  |  |  | 0.014 uA | met |
+| power after calibration | 25 mW or less | 22.5 mW |  |  |  | met |
+| least mu, 10 MHz to 10 GHz, 32 codes, -40 and 85 C | 1 or more | 1.091 | 1.111 | 1.111 | 1.069 | met |
+| bias start-up to 5% | 200 ns or less | 55 ns | 86 ns | 73 ns | 50 ns | met |
+| least V_DS - V_dsat of the signal devices | 0 mV or more | 207 mV | 31 mV | 157 mV | 210 mV | met |
+| least V_DS - V_dsat of the replica during the search | 50 mV or more | 732 mV | 630 mV | 814 mV | 664 mV | met |
+| comparator offset, sigma of 20 samples | 0.13 mV or less | 0.089 mV |  |  | 0.141 mV | missed |
+| comparator decision at 0.1 mV, vcm 0.35 and 0.6 V | 40 ns or less | 19.4 ns | 26.1 ns | 32.5 ns | 14.0 ns | met |
+| noise figure at 1 GHz (stretch) | 3.5 dB or less | 3.90 dB |  |  |  | missed |
+| model's S21 at 1 GHz against the transistors' (model) | 0.5 dB or less apart | 8e-6 dB | 1.3e-5 dB | 1.5e-5 dB | 3.3e-6 dB | met |
+| IIP3 at 1 GHz (stretch, model) | -8 dBm or more | -3.6 dBm | -3.8 dBm | -5.3 dBm | -1.0 dBm | met |
+| failed checks of the logic bench, Icarus and Verilator | none | 0 |  |  |  | met |
+| unknown outputs after reset, Icarus | none | 0 |  |  |  | met |
+| setup slack of the routed logic, slow and fast Liberty, 5% derate | 0 ns or more | 5.96 ns |  |  |  | met |
+| hold slack of the routed logic, slow and fast Liberty, 5% derate | 0 ns or more | 0.137 ns |  |  |  | met |
+| routing and antenna violations of the routed logic | none | 0 |  |  |  | met |
+
+`signoff run signoff/lna_core.toml` checks the drawn core on its own: DRC clean, LVS matched, extracted, and its
+gain at 1 GHz from a short bench of the core alone. The curves of doc/lna_curves.png (S21, S11 and noise figure at
+the four corners, with the band shaded) are drawn by `tools/plot_lna.py` from the lna runs of the same `signoff
+run`, and doc/lna_core_layout.png by `make layout-png` from the GDS.
+
+Rows not met are listed with their reasons in signoff/pending, which CI prints, beside the gain step for strong
+blockers, which is later work. doc/s11_sweep.rst holds S11 against the held code at the four corners, and doc/crossings.rst the
+figures at the crossings of the specification's ranges.
+
+## Blocks
 
 | Block | File | Contents |
 |---|---|---|
@@ -66,56 +119,14 @@ A calibration runs whenever en is high and no valid code is held, so it follows 
 already high. A low level of en clears a search in progress and restores the previous code, and the search starts
 again once en is high.
 
-## Results
-
-Figures from the `signoff run signoff/tabard_lna.toml` of `make check` in .ci/run, on a clean clone of commit
-12a1d6f with an empty HOME (25 December 2026, 29 minutes for the whole of CI); the design is the same in the commit
-that carries this table. lna_core is extracted from its drawn layout (capacitance only) and the other blocks are
-simulated from their schematics, at the corners of the specification: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V,
-85 C, high R and C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
-Where a row has mismatch samples, the worst sample is given.
-
-| Row | Limit | tt | slow_hot | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|---|
-| gain at 1 GHz after calibration, sleep and wake, transient (function) | 10 dB or more | 14.14 dB | 14.20 dB | 13.19 dB | 13.92 dB | met |
-| least S21, 0.3 to 2.5 GHz | 10 dB or more | 11.45 dB | 10.94 dB | 10.11 dB | 11.58 dB | met |
-| greatest noise figure, 0.3 to 2.5 GHz | 5 dB or less | 4.40 dB | 5.21 dB | 3.98 dB | 5.02 dB | missed |
-| greatest S11 after calibration | -8 dB or less | -8.94 dB | -8.17 dB | -8.93 dB | -8.63 dB | met |
-| greatest S11, 20 mismatch samples at each corner | -8 dB or less | -8.90 dB | -8.15 dB | -8.88 dB | -8.55 dB | met |
-| greatest S11 at the reset code (reported) |  | -8.94 dB | -8.15 dB | -8.86 dB | -8.63 dB |  |
-| calibration time, 20 MHz cycles | 40 or less | 26.4 | 26.4 | 26.4 | 26.4 | met |
-| calibrated code | 1 to 30 | 16 | 20 | 18 | 16 | met |
-| calibrated code over 20 mismatch samples (reported) |  | 13 to 18 | 18 to 22 | 15 to 21 | 13 to 18 |  |
-| wake, gain within 1 dB of final | 200 ns or less | 77 ns | 135 ns | 152 ns | 53 ns | met |
-| power-down current, clock running | 5 uA or less |  |  |  | 0.47 uA | met |
-| power-down current drift over its window | 0.25 uA or less |  |  |  | 0.014 uA | met |
-| power after calibration | 25 mW or less | 22.5 mW |  |  |  | met |
-| least mu, 10 MHz to 10 GHz, 32 codes, -40 and 85 C | 1 or more | 1.091 | 1.111 | 1.111 | 1.069 | met |
-| bias start-up to 5% | 200 ns or less | 55 ns | 86 ns | 73 ns | 50 ns | met |
-| least V_DS - V_dsat of the signal devices | 0 mV or more | 207 mV | 31 mV | 157 mV | 210 mV | met |
-| least V_DS - V_dsat of the replica during the search | 50 mV or more | 732 mV | 630 mV | 814 mV | 664 mV | met |
-| comparator offset, sigma of 20 samples | 0.13 mV or less | 0.089 mV |  |  | 0.141 mV | missed |
-| comparator decision at 0.1 mV, vcm 0.35 and 0.6 V | 40 ns or less | 19.4 ns | 26.1 ns | 32.5 ns | 14.0 ns | met |
-| noise figure at 1 GHz (stretch) | 3.5 dB or less | 3.90 dB |  |  |  | missed |
-| model agreement, logic bench, flow | | | | | | not built |
-
-`signoff run signoff/lna_core.toml` checks the drawn core on its own: DRC clean, LVS matched, extracted, and its
-gain at 1 GHz from a short bench of the core alone. The curves of doc/lna_curves.png (S21, S11 and noise figure at
-the four corners, with the band shaded) are drawn by `tools/plot_lna.py` from the lna runs of the same `signoff
-run`, and doc/lna_core_layout.png by `make layout-png` from the GDS.
-
-Rows not met, and the parts of the specification not built yet, are listed with their reasons in signoff/pending,
-which CI prints. doc/s11_sweep.rst holds S11 against the held code at the four corners, and doc/crossings.rst the
-figures at the crossings of the specification's ranges.
-
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the machine, which runs the benches at every
 corner and holds each figure to the specification's limits in signoff/tabard_lna.limits.toml. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim and Icarus's ivlng, Icarus
-Verilog, Yosys with read_slang, Magic, netgen and KLayout for the drawn core (run by signoff), the sky130A kit under
-PDK_ROOT, and Python 3 with numpy, scipy, scikit-rf, pytest, matplotlib and gdstk (`make venv` makes .venv with
-them).
+Verilog, Verilator, Yosys with read_slang, Magic, netgen and KLayout for the drawn core (run by signoff), OpenROAD
+with OpenROAD-flow-scripts in FLOW_HOME (/opt/orfs/flow when FLOW_HOME is unset), the sky130A kit under PDK_ROOT,
+and Python 3 with numpy, scipy, scikit-rf, pytest, matplotlib and gdstk (`make venv` makes .venv with them).
 
 Run the amplifier at typical and print its figures (calibration, S-parameters, noise, power, wake):
 
@@ -131,6 +142,12 @@ writes doc/s11_sweep.rst, S11 against the held code at the four corners beside t
 finds, and `make noise-breakdown CORNER=tt` prints F - 1 by device. `make crossings` runs the lna, comparator and
 startup benches once at the crossings of the specification's ranges (tools/crossings.toml) and writes
 doc/crossings.rst.
+
+`make routed-lna` runs the flow of cal_sar and then the lna bench at tt once with the routed netlist and once with
+the RTL (routed logic note). `make iip3-check` runs the model bench and two tones on the transistors at tt
+(tools/two_tone.toml). `make touchstone` writes build/touchstone/tabard_lna_CORNER.s2p from the lna bench at the four
+corners. `make datasheet-plots datasheet-table RUN=build/signoff/tabard_lna RUN_NAME="..."` draws the datasheet's
+curves and writes its results table from a sign-off run.
 
 `make sizes` makes the gm/ID tables in build/gmid from the kit's models and prints the sizes of lna_core from the
 cancelling condition. `signoff sim signoff/tabard_lna.toml BENCH --corner tt --samples 0` runs one bench at one
@@ -148,6 +165,9 @@ corner while designing.
 | comparator | deck, benches/comparator.sp | cal_comparator behind a copy of the replica's switch and hold capacitor: offset_mv by bisection, decide_ns at plus and minus 0.1 mV |
 | noise | command, benches/noise.py | F - 1 of each device at 0.3, 1 and 2.5 GHz at the calibrated code |
 | s11_sweep | command, benches/s11_sweep.py | greatest S11 over the band and input resistance at each held code, best_code |
+| model | command, benches/model.py | calibration, then every part of lna_core and the bias blocks alone at their bias: the model's S21, S11 and NF at 1 GHz beside the transistors', s21_error_db, first-order terms, the calibration's match error, wake_ns and iip3_dbm |
+| logic | command, benches/logic.py, no corners | the self-checking testbench of cal_sar in Icarus and Verilator and the Icarus reset test: failures, unknown_outputs |
+| flow | command, benches/flow.py, no corners | cal_sar through the stock OpenROAD flow on sky130hd, timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate: setup_slack_ns, hold_slack_ns, violations |
 
 The noise figure is from .noise with the port source as input; ngspice's port sources are noiseless, so the
 input-referred noise is the two-port's own and NF = 1 + v_n^2 / (4 k 290 K 50 ohm). tests/ checks this against a
@@ -161,11 +181,13 @@ matched 6 dB pad.
 | rtl/ | cal_sar and its views for ngspice (d_cosim wrapper, held outputs) |
 | benches/ | ngspice decks and command benches |
 | tabard/ | measurement code of the benches |
+| model/ | the model of the core: parts and their fixtures, nodal solution, noise, distortion, calibration residual, wake |
+| flow/ | OpenROAD flow configuration, constraints and timing scripts of cal_sar |
 | design/ | gm/ID table generator and the cancelling-condition solver |
-| tools/ | synthesis of cal_sar and its SPICE netlist writer |
+| tools/ | synthesis of cal_sar and its SPICE netlist writer, datasheet plots and table, Touchstone writer, configurations run outside CI |
 | tests/ | unit tests; cases/ holds inputs written here, fixtures/ inputs from elsewhere, faults/ planted faults |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review and design notes |
+| doc/ | datasheet, design review and design notes |
 
 The gate-level netlist of cal_sar (build/synth/cal_sar.spice) is built by `make synth` with tools/synth_cal_sar.tcl
 and tools/netlist_spice.py and is not committed.
