@@ -115,10 +115,11 @@ Electrical characteristics
 
 Every row of the specification is listed below at each corner with its limit and its margin. lna_core is
 extracted from its drawn layout (capacitance only), the other analog blocks are simulated from their schematics
-with junction areas, and the logic acts as the synthesised RTL in ngspice's d_cosim. Stretch rows are printed and
-gate nothing.
+with junction areas, and the logic acts as its RTL in ngspice's d_cosim (the power-down bench runs the synthesised
+gate-level netlist on transistors). Stretch rows are printed and gate nothing.
 
 .. include:: datasheet_results.rst
+   :start-after: =======
 
 Typical curves
 --------------
