@@ -190,7 +190,8 @@ def main():
     left = calibration.residual(r_in, amplifier.first_order(next_core, MATCH_FREQUENCY)["r_in"],
                                 replica["r_replica"], replica["step_current"], offset_limit())
 
-    lines = distortion.two_tone_lines(core, gains, POWERS_DBM, TONE, SPACING)
+    c1, c3 = distortion.third_order(core, gains, TONE, SPACING)
+    lines = distortion.two_tone_lines(core, c1, c3, POWERS_DBM, TONE)
     np.savetxt(setting.folder / "model_iip3.txt", np.column_stack([POWERS_DBM, *lines]),
                header="pin_dbm fundamental_dbm im3_dbm", comments="")
     np.savetxt(setting.folder / "model_curves.txt",
@@ -214,7 +215,7 @@ def main():
         "cal_offset_ohm": left["offset_ohm"],
         "cal_residual_ohm": left["residual_ohm"],
         "wake_ns": wake_time(core, voltages, gains),
-        "iip3_dbm": distortion.iip3_dbm(core, gains, TONE, SPACING),
+        "iip3_dbm": distortion.iip3_dbm(c1, c3),
     })
 
 

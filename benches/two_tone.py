@@ -8,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import lna  # noqa: E402
+from model import distortion  # noqa: E402
 from tabard import bench, wrdata  # noqa: E402
 
 TONES = (1.00e9, 1.02e9)
@@ -15,11 +16,6 @@ POWERS_DBM = (-24.0, -18.0)
 WINDOW_NS = (150.0, 250.0)
 STEP_PS = 2
 SOURCE_OHMS = 50.0
-
-
-def tone_amplitude(power_dbm):
-    """EMF amplitude of a tone of this available power behind 50 ohm."""
-    return float(np.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (power_dbm / 10)))
 
 
 def line_dbm(time, signal, frequency):
@@ -39,7 +35,7 @@ def main():
     held = (bench.ROOT / "rtl/cal_sar_held.spice").read_text()
     values = {"code": code}
     for power in POWERS_DBM:
-        amplitude = tone_amplitude(power)
+        amplitude = float(distortion.dbm_to_amplitude(power, SOURCE_OHMS))
         label = f"{abs(power):.0f}"
         bits = " ".join(f"held_code{bit}={(code >> bit) & 1}" for bit in range(5))
         deck = f"""{bench.netlist(setting, held)}

@@ -46,6 +46,11 @@ def amplitude_to_dbm(amplitude, source_ohms=lna.SOURCE_OHMS):
     return float(10 * np.log10(amplitude ** 2 / (8 * source_ohms) / 1e-3))
 
 
+def dbm_to_amplitude(power_dbm, source_ohms=lna.SOURCE_OHMS):
+    """Source EMF amplitude of this available power behind its resistance."""
+    return np.sqrt(8 * source_ohms * 1e-3 * 10 ** (np.asarray(power_dbm) / 10))
+
+
 def controlling(voltages, device):
     positive, negative = CONTROL[device][2]
     return voltages[positive] - (voltages[negative] if negative else 0)
@@ -98,15 +103,13 @@ def third_order(core, coefficients, tone, spacing):
     return c1, c3
 
 
-def iip3_dbm(core, coefficients, tone=1e9, spacing=20e6):
-    c1, c3 = third_order(core, coefficients, tone, spacing)
+def iip3_dbm(c1, c3):
     return amplitude_to_dbm(intercept_amplitude(c1, c3))
 
 
-def two_tone_lines(core, coefficients, powers_dbm, tone=1e9, spacing=20e6):
+def two_tone_lines(core, c1, c3, powers_dbm, tone=1e9):
     """Output power a tone (dBm into 50 ohm) of the fundamental and of the product at 2 f1 - f2."""
-    c1, c3 = third_order(core, coefficients, tone, spacing)
-    amplitude = np.sqrt(8 * lna.SOURCE_OHMS * 1e-3 * 10 ** (np.asarray(powers_dbm) / 10))
+    amplitude = dbm_to_amplitude(powers_dbm)
     single = at(core, tone)
     port = abs(complex((lna.SOURCE_OHMS / (lna.SOURCE_OHMS + lna.block_ohms(single)))[0]))
     fundamental = abs(c1) * amplitude * port

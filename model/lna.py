@@ -43,9 +43,6 @@ class Core:
     def y(self, part, a, b):
         return self.parts[part][(a, b)]
 
-    def has(self, part):
-        return part in self.parts
-
 
 def series(first, second):
     return first * second / (first + second)
@@ -141,12 +138,6 @@ def first_order(core, frequency=1e9):
         "cancel": gm_cs * r_z * weight_z * SOURCE_OHMS / (weight_y * r_y),
         "s21": 2 * r_in / (r_in + SOURCE_OHMS) * (gm_cs * r_z * weight_z + cg * r_y * weight_y),
     }
-
-
-def paths(core):
-    """Gains from x of the two paths: common gate to y, common source to z, and each at the output."""
-    v = solve(core)
-    return {"cg": v["y"] / v["rf_in"], "cs": v["z"] / v["rf_in"], "out": v["rf_out"] / v["rf_in"]}
 
 
 def cancellation(core):
