@@ -4,10 +4,13 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tabard import process  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "flow/cal_sar"
@@ -19,7 +22,6 @@ FLOW_SECONDS = 25 * 60
 TOOL_SECONDS = 5 * 60
 RESULT = re.compile(r"^result (\w+) (\S+)\s*$", re.M)
 ROUTER_COUNT = re.compile(r"Number of violations = (\d+)")
-TAIL_LINES = 20
 
 
 class FlowError(RuntimeError):
@@ -47,10 +49,6 @@ def check_tools():
         raise FlowError("PDK_ROOT is not set")
 
 
-def tail(path):
-    return "\n".join(path.read_text(errors="replace").splitlines()[-TAIL_LINES:])
-
-
 class Flow:
     """One run of the stock flow, with every output under the bench's own folder."""
 
@@ -63,15 +61,7 @@ class Flow:
     def make(self, targets, log, seconds):
         command = ["make", "-f", str(self.home / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
                    f"WORK_HOME={self.work}", *targets]
-        try:
-            with open(log, "w") as stream:
-                done = subprocess.run(command, cwd=self.folder, env=self.environment, stdout=stream,
-                                      stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=seconds)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"{' '.join(targets)} ran past {seconds} s; see {log}") from None
-        if done.returncode:
-            raise FlowError(f"make {' '.join(targets)} exited {done.returncode}; see {log}\n{tail(log)}")
-        return log.read_text(errors="replace")
+        return process.run_logged(command, self.folder, log, seconds, FlowError, self.environment)
 
     def variables(self, names):
         """Values of the flow's own variables, as it resolves them for this design."""
@@ -90,16 +80,9 @@ class Flow:
 def openroad(folder, script, name, environment):
     log = folder / f"{name}.log"
     command = ["openroad", "-no_init", "-no_splash", "-exit", str(script)]
-    try:
-        with open(log, "w") as stream:
-            done = subprocess.run(command, cwd=folder, env={**os.environ, **environment}, stdout=stream,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=TOOL_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"openroad {name} ran past {TOOL_SECONDS} s; see {log}") from None
-    if done.returncode:
-        raise FlowError(f"openroad {name} exited {done.returncode}; see {log}\n{tail(log)}")
+    text = process.run_logged(command, folder, log, TOOL_SECONDS, FlowError, {**os.environ, **environment})
     results = {}
-    for key, value in RESULT.findall(log.read_text(errors="replace")):
+    for key, value in RESULT.findall(text):
         try:
             results[key] = float(value)
         except ValueError:

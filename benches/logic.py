@@ -2,11 +2,13 @@
 
 import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tabard import process  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl/cal_sar.sv"
@@ -28,19 +30,7 @@ class LogicError(RuntimeError):
 
 def run(command, folder, name, seconds):
     """Run one step in the folder, its output in NAME.log; return the output. A failed step raises."""
-    tool = shutil.which(command[0])
-    if tool is None:
-        raise LogicError(f"{command[0]} is not installed or not executable")
-    log = folder / f"{name}.log"
-    try:
-        with open(log, "w") as stream:
-            done = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, timeout=seconds)
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"{name} ran longer than {seconds} s; see {log}") from None
-    if done.returncode:
-        raise LogicError(f"{name} exited with code {done.returncode}; see {log}")
-    return log.read_text(errors="replace")
+    return process.run_logged(command, folder, folder / f"{name}.log", seconds, LogicError)
 
 
 def summary_line(output, prefix, pattern, name):
