@@ -22,15 +22,17 @@ LVT = "sky130_fd_pr__nfet_01v8_lvt"
 # (instance, subcircuit, drain, gate, source, model) of the devices whose V_DS - V_dsat is printed
 CORE_DEVICES = {"cg": ("xcore", "lna_core", "y", "vb_cg", "rf_in", LVT),
                 "src": ("xcore", "lna_core", "rf_in", "vg_src", "sdeg", NFET),
-                "cs": ("xcore", "lna_core", "d", "gcs", "vss", NFET),
+                "cs": ("xcore", "lna_core", "d", "gcs", "vss", LVT),
                 "cas": ("xcore", "lna_core", "z", "vb_cas", "d", NFET),
-                "sf": ("xcore", "lna_core", "vdda", "gsf", "rf_out", NFET),
-                "sink": ("xcore", "lna_core", "rf_out", "gsk", "vss", NFET)}
+                "sf": ("xcore", "lna_core", "vdda", "gsf", "rf_out", LVT),
+                "sink": ("xcore", "lna_core", "rf_out", "gsk", "vss", LVT)}
 REPLICA_DEVICE = ("xreplica", "cal_replica", "drain", "vb_cg", "live", LVT)
 PFET = "sky130_fd_pr__pfet_01v8"
-# pfet sources of the common-gate and follower biases, whose V_DS - V_dsat is printed as well
-BIAS_DEVICES = {"bias_cg": ("xbias", "lna_bias", "vb_cg", "vbp", "vdda", PFET),
-                "bias_sf": ("xbias", "lna_bias", "vb_sf", "vbp", "vdda", PFET)}
+# pfet sources of the biases, whose V_DS - V_dsat is printed as well
+BIAS_DEVICES = {"bias_cg": ("xbias", "lna_bias", "vb_cg", "vbf", "vdda", PFET),
+                "bias_sf": ("xbias", "lna_bias", "vb_sf", "vbf", "vdda", PFET),
+                "bias_cas": ("xbias", "lna_bias", "vb_cas", "vbp", "vdda", PFET),
+                "bias_sink": ("xbias", "lna_bias", "vb_sink", "vbp", "vdda", PFET)}
 
 
 def probe_path(setting, where):
@@ -101,7 +103,8 @@ def small_signal(setting, net, code):
 save all {margins}
 op
 let live = v(xdut.live)
-print live
+let x_level = v(rf_in)
+print live x_level
 {printed}
 {bench.hold(setting.vdd, replica=0)}
 sp dec 50 10meg 10g
@@ -116,7 +119,7 @@ wrdata sparameters_reset_code.txt s_1_1 s_1_2 s_2_1 s_2_2
     log = bench.run(setting, "small_signal", deck)
     margins = {f"sat_{name}_mv": bench.printed(log, f"abs({device(path, 'vds')}) - {device(path, 'vdsat')}") * 1e3
                for name, path in paths.items()}
-    return bench.printed(log, "live") * 1e3, margins
+    return bench.printed(log, "live") * 1e3, bench.printed(log, "x_level") * 1e3, margins
 
 
 def main():
@@ -124,7 +127,7 @@ def main():
     logic = bench.logic_model(setting)
     held = (bench.ROOT / "rtl/cal_sar_held.spice").read_text()
     found = calibration(setting, bench.netlist(setting, logic))
-    live_mv, margins = small_signal(setting, bench.netlist(setting, held), found["code"])
+    live_mv, x_mv, margins = small_signal(setting, bench.netlist(setting, held), found["code"])
     net = sparams.network(setting.folder / "sparameters.txt")
     reset_net = sparams.network(setting.folder / "sparameters_reset_code.txt")
     frequency, figure = noise.read(setting.folder / "noise.txt")
@@ -142,8 +145,9 @@ def main():
         "replica_margin_mv": found["replica_margin_mv"],
         "live_cal_mv": found["live_cal_mv"],
         "live_small_signal_mv": live_mv,
+        "x_mv": x_mv,
         **margins,
-        "sat_min_mv": min(margins[f"sat_{name}_mv"] for name in CORE_DEVICES),
+        "sat_min_mv": min(margins.values()),
     }
     bench.report(values)
     difference = abs(found["live_cal_mv"] - live_mv)

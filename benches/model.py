@@ -186,6 +186,7 @@ def main():
     frequency, transistor_nf = noise.read(setting.folder / "noise.txt")
     gains = transfer_gains(setting, fixtures, "code")
     terms = amplifier.first_order(core)
+    c_y, y_pole = amplifier.y_node(core)
     r_in = amplifier.first_order(core, MATCH_FREQUENCY)["r_in"]
     left = calibration.residual(r_in, amplifier.first_order(next_core, MATCH_FREQUENCY)["r_in"],
                                 replica["r_replica"], replica["step_current"], offset_limit())
@@ -210,6 +211,8 @@ def main():
         "s21_first_order_db": wrdata.db20(terms["s21"]),
         "rin_first_order_ohm": terms["r_in"],
         "cancel_first_order": terms["cancel"],
+        "c_y_ff": c_y * 1e15,
+        "y_pole_ghz": y_pole / 1e9,
         "cancel_residue_1g_db": wrdata.db20(at_tone(amplifier.cancellation(core), core.frequency)),
         "cal_lsb_ohm": left["lsb_ohm"],
         "cal_offset_ohm": left["offset_ohm"],

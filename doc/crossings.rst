@@ -15,47 +15,47 @@ replica_margin_mv the least).
      - ff_high_passives
      - ff_cold
    * - lna.code
-     - 16
-     - 31
-     - 31
-     - 16
-     - 16
+     - 10
+     - 18
+     - 23
+     - 12
+     - 9
    * - lna.s21_min_db
-     - 10.84
-     - 10.42
-     - 10.22
-     - 12.19
-     - 11.31
+     - 11.54
+     - 10.95
+     - 10.53
+     - 12.54
+     - 11.72
    * - lna.nf_max_db
-     - 3.881
-     - 5.129
-     - 5.292
-     - 4.738
-     - 4.503
+     - 3.414
+     - 4.546
+     - 4.879
+     - 4.364
+     - 3.28
    * - lna.s11_max_db
-     - -9.088
-     - -8.243
-     - -8.538
-     - -8.377
-     - -9.378
+     - -9.291
+     - -8.922
+     - -9.2
+     - -8.896
+     - -9.48
    * - lna.power_mw
-     - 16.42
-     - 27.84
-     - 24.79
-     - 28.64
-     - 25.78
+     - 18.1
+     - 32.24
+     - 28.76
+     - 31.7
+     - 28.89
    * - lna.sat_min_mv
-     - 203.6
-     - -23.75
-     - -45.97
-     - 296.5
-     - 259.8
+     - 117.5
+     - 34.05
+     - -14.48
+     - 198.7
+     - 162.5
    * - lna.replica_margin_mv
-     - 1095
-     - 582.2
-     - 644.7
-     - 674.3
-     - 999.2
+     - 1194
+     - 540.8
+     - 587.3
+     - 853.7
+     - 1132
    * - comparator.offset_mv
      - 0.04419
      - 0.07202
@@ -69,8 +69,8 @@ replica_margin_mv the least).
      - 21.34
      - 14.22
    * - startup.settle_ns
-     - 43.95
-     - 80.25
-     - 100.5
-     - 31.55
-     - 33.95
+     - 47.15
+     - 81.85
+     - 102.5
+     - 33.85
+     - 37.35

@@ -187,7 +187,7 @@ findings A1 to A10 and the state of each are below.
      - NF rose at both band edges, from the flicker noise of M_cs and the pole at y.
      - high
      - see A1 for the input node; R_b1 at 1.9 kohm. The pole at y still costs 2.5 to 3 dB of S21 at 2.5 GHz
-       on the drawn core and keeps NF at slow_hot near 5.2 dB; open.
+       on the drawn core and kept NF at slow_hot near 5.2 dB. The noise-figure redesign below closed it.
      - nf and s21 rows; `make noise-breakdown`
    * - A6
      - Phase-end logic untested, post-processors retyped the decks' times, a missing tone passed unless zero.
@@ -214,7 +214,7 @@ findings A1 to A10 and the state of each are below.
      - medium
      - stability is simulated on the drawn core (least mu 1.069 at fast_hot); the crossings run from
        tools/crossings.toml. With low passives at 1.62 V and 85 C the search reaches code 31 and M_src leaves
-       saturation; open.
+       saturation. The noise-figure redesign below closed it.
      - stability row; `make crossings`, recorded in doc/crossings.rst
 
 Review of the changed plan
@@ -269,3 +269,89 @@ calculation and short operating-point runs of a scratch copy. Findings D1 to D7 
      - low
      - power read from the lna bench's transient: 22.5 mW at tt.
      - power row
+
+Noise-figure redesign
+---------------------
+
+The drawn core missed the nf row at slow_hot and fast_hot and held S11, S21 and saturation with little margin.
+N1 to N3 came from a reading of the first plan of the redesign against the requirements and the netlists, and N4
+and N5 from a clean-clone run of the drawn core and single changes to its slow_hot deck. The changed plan (lvt
+devices in the signal path, a weak-inversion leg for the vb_cg and vb_sf sources, less capacitance at x) was then
+reviewed before it was adopted, by reading, hand calculation and schematic decks of a scratch copy with the
+logic's outputs held. N6 to N10 are from that review. The figures in the last column are from the lna, wake and
+model benches and `make crossings` on the final design (results of the design review section of the datasheet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The first plan asked for the pole at y above 4 GHz. That needs C_y at most 115 fF at slow_hot, and with
+       M_sink's share set by its f_T and the cancelling condition it takes about 1.8 times the combiner current,
+       which breaks the power row. Halving C_y takes only 0.13 dB off the 2.5 GHz point.
+     - medium
+     - no pole target. The combiner moved to lvt at 3.2 mA with fewer fingers, which takes gate capacitance off
+       y, and the pole is recorded at every corner.
+     - model bench, c_y_ff and y_pole_ghz at every corner (noise figure note)
+   * - N2
+     - 50 mV of saturation with the vb_cg source as a vbp unit needs about 1.80 V at slow_hot.
+     - high
+     - the vb_cg and vb_sf sources have a gate of their own near weak inversion (source leg note).
+     - lna bench, sat_bias_cg_mv and sat_min_mv at every corner and crossing
+   * - N3
+     - NF at most 4.8 dB and S11 at most -8.5 dB at slow_hot close at zero margin together: the S11 target needs
+       about 47 fF off x, more than x's whole wiring (34.4 fF).
+     - medium
+     - C_cs 4 pF (about 60 fF less at x), M_cg at L = 0.18 and a calibration target 6% higher; M_cs gains gm on
+       lvt instead of width.
+     - noise budget of the noise figure note; lna bench at slow_hot
+   * - N4
+     - The DAC cannot reach 50 ohm at slow_hot (53.8 ohm at code 31), and two crossings end at code 31.
+     - high
+     - the shorter M_cg needs less current for its gm and the target is higher, so the search ends at codes 9
+       to 23 over the corners and crossings.
+     - lna bench at the corners and crossings (`make crossings`), code and S11
+   * - N5
+     - M_cs's flicker noise sets the worst NF at fast_hot (0.3 GHz), where the constant-gm loop gives it 54% more
+       current than at tt.
+     - medium
+     - M_cs on nfet_01v8_lvt, which shows no flicker excess at 0.3 GHz.
+     - `make noise-breakdown` at fast_hot, and the nf row there
+   * - N6
+     - The weak-inversion leg taken from vbn with 1 pF on its gate delays the wake: 207 ns at slow_cold and
+       199 ns at slow_hot in the review's deck, 213 and 205 ns in the wake bench.
+     - high
+     - the leg starts from vbp, which the start-up kick brings up within a few ns, and its gate filter is
+       0.2 pF.
+     - wake bench at the four corners
+   * - N7
+     - Power at tt has half a sigma of margin: 24.54 mW nominal, 0.83 mW sigma over 20 samples in the review's
+       deck, 8 of 20 samples above 25 mW. M_cs is mirrored 32 times from a two-finger lvt replica.
+     - medium
+     - not taken. The power row is a typical figure at 1.8 V and 27 C, and the noise row at slow_hot has no
+       other lever of that size. The spread is printed by the tt samples of the mismatch run and given in the
+       datasheet.
+     - power row at tt; power_mw of the 20 tt samples of the lna bench
+   * - N8
+     - At L = 0.25 and V_SD of 0.17 to 0.41 V the weak-inversion sources pass 76 to 83% of their ratio, so x
+       sits about 100 mV under the replica's level, spreads by 19 to 21 mV over mismatch, and M_src at
+       slow_cold falls to 43 mV in some samples.
+     - medium
+     - the sources and xpq at L = 0.5, with R_x set again for the margins of M_src and the vb_cg source.
+     - lna bench at every corner and the 80 samples of s11_mismatch, sat_src_mv and sat_bias_cg_mv
+   * - N9
+     - At ss with low passives at 1.62 V the vb_cas source is 37 mV into triode, which sat_min_mv now counts.
+     - medium
+     - the cascode lift shortened to 1.35 kohm and R_deg lowered to 126 ohm, which lets x fall for the vb_cg
+       source.
+     - lna bench at the crossings (`make crossings`), sat_min_mv
+   * - N10
+     - The plan's x column held the replica's source with the replica on, about 100 mV above node x.
+     - low
+     - the lna bench prints x_mv, the voltage of rf_in at its operating point.
+     - lna bench at every corner

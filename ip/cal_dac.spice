@@ -77,13 +77,13 @@ xsoff4 dump on4 t4 vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * mirror reference and dump
 * fixed: 2 fingers of the m_src finger, so I_cg is 20 times the dac current
 xdiode diode diode diode_source vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
-* 2.8 kohm, twenty times R_deg, from two of its strips in series
-xrdiode1 diode_source diode_mid vss sky130_fd_pr__res_high_po w=5.73 l=23.3
-xrdiode2 diode_mid vss vss sky130_fd_pr__res_high_po w=5.73 l=23.3
+* 2.5 kohm, twenty times R_deg, from two of its strips in series
+xrdiode1 diode_source diode_mid vss sky130_fd_pr__res_high_po w=5.73 l=20.9
+xrdiode2 diode_mid vss vss sky130_fd_pr__res_high_po w=5.73 l=20.9
 * same diode, so a steered unit sees the same drain voltage on either side
 xdump dump dump dump_source vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 nf=2 ad=0.464 as=0.928 pd=3.78 ps=7.56
-xrdump1 dump_source dump_mid vss sky130_fd_pr__res_high_po w=5.73 l=23.3
-xrdump2 dump_mid vss vss sky130_fd_pr__res_high_po w=5.73 l=23.3
+xrdump1 dump_source dump_mid vss sky130_fd_pr__res_high_po w=5.73 l=20.9
+xrdump2 dump_mid vss vss sky130_fd_pr__res_high_po w=5.73 l=20.9
 
 * gate filter
 * The diode and unit noise reaches m_src with a current gain of 20, so vg_src is filtered.

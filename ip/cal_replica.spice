@@ -27,19 +27,19 @@ xgate_off sink_gate rep_en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=
 * a quarter-size copy does, and a small load leaves its r_o term out of the reading.
 * The search balances near r_rep = 0.9 R_ref, because the hold capacitor couples about 0.9 of the
 * reference step onto held.
-xref_a vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=8.2 $ four strips, 134 ohm
-xref_b vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=8.2
-xref_c vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=8.2
-xref_d vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=8.2
+xref_a vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=8.7 $ four strips, 134 ohm
+xref_b vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=8.7
+xref_c vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=8.7
+xref_d vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=8.7
 xload reference drain vss sky130_fd_pr__res_high_po w=5.73 l=1 $ 131 ohm
-xreplica drain vb_cg live vss sky130_fd_pr__nfet_01v8_lvt w=112 l=0.25 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7 $ m_cg's 28 fingers
+xreplica drain vb_cg live vss sky130_fd_pr__nfet_01v8_lvt w=112 l=0.18 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7 $ m_cg's 28 fingers
 
 * sinks
 xsink_base live sink_gate base_source vss sky130_fd_pr__nfet_01v8 w=12.8 l=0.5 nf=8 ad=1.856 as=2.32 pd=15.12 ps=18.9 $ 8 M_src fingers, (1 - d) I_r
-xrbase1 base_source vss vss sky130_fd_pr__res_high_po w=5.73 l=23.3 $ two R_deg strips, 700 ohm
-xrbase2 base_source vss vss sky130_fd_pr__res_high_po w=5.73 l=23.3 $ two R_deg strips, 700 ohm
+xrbase1 base_source vss vss sky130_fd_pr__res_high_po w=5.73 l=20.9 $ two R_deg strips, 630 ohm
+xrbase2 base_source vss vss sky130_fd_pr__res_high_po w=5.73 l=20.9 $ two R_deg strips, 630 ohm
 xsink_step step_drain sink_gate step_source vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 nf=4 ad=0.928 as=1.392 pd=7.56 ps=11.34 $ 4 M_src fingers, 2 d I_r
-xrstep step_source vss vss sky130_fd_pr__res_high_po w=5.73 l=23.3 $ one R_deg strip, 1.39 kohm
+xrstep step_source vss vss sky130_fd_pr__res_high_po w=5.73 l=20.9 $ one R_deg strip, 1.26 kohm
 xstep_switch live step step_drain vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ under 30 mV drop at 270 uA, slow_hot
 
 * sampling switch

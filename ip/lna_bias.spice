@@ -36,37 +36,52 @@ xkicken vbp en kick vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * pulls vbp from vdda to conduction in about 5 ns
 xkick kick s vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* weak-inversion leg for the cg and follower sources
+* vb_cg sits about 0.17 V under vdda at slow_hot, far less than the V_SD of a vbp unit, so these two
+* sources have their own gate at about 0.5 uA/um at l = 0.5, where V_dsat is near 0.11 V. At that length
+* they pass their ratio to xpq within a few percent at the V_SD of slow_hot. The leg starts from vbp,
+* which the kick brings up within a few ns, because vbn settles too slowly at slow_cold.
+xpu vbd vbp vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=2 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
+xnd vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmq vbq vbd vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xpq vbq vbq vdda vdda sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=12 ad=15.66 as=18.27 pd=111.48 ps=130.06
+* 5 kohm with 0.2 pF and the source gates keeps the flicker noise of xmq and xpq off vb_cg
+xrq vbq vbf vss sky130_fd_pr__res_high_po w=1.41 l=21
+xcq vdda vbf sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * common-gate bias
-* 45 units, 100 uA for two fingers of m_cg at 50 uA each
-xpcg vb_cg vbp vdda vdda sky130_fd_pr__pfet_01v8 w=18.2 l=0.5 nf=8 ad=2.639 as=3.299 pd=20.52 ps=25.65
+* 100 uA for two fingers of m_cg
+xpcg vb_cg vbf vdda vdda sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 * two fingers of m_cg, to slew the vb_cg load in 30 ns
-xrepcg vb_cg vb_cg xlevel vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-* 7.9 kohm puts the replica source, and so node x, at 0.76 V at tt (0.65 V at slow_hot, 0.91 V at fast_hot)
-xrx xlevel vss vss sky130_fd_pr__res_high_po w=2.85 l=68
+xrepcg vb_cg vb_cg xlevel vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 6.9 kohm sets the replica source. Node x sits about 110 mV lower, at 0.62 V at tt (0.64 V at
+* slow_hot, 0.45 V at slow_cold, 0.79 V at fast_hot), where m_src and the vb_cg source share the headroom.
+xrx xlevel vss vss sky130_fd_pr__res_high_po w=2.85 l=59
 
 * common-source and cascode bias
-* 88 units, 200 uA for two fingers of m_cs, 6.4 mA over 64 at tt
+* 243 uA for two fingers of m_cs, 7.8 mA over 64 at tt
 * Two fingers rather than one, so the branch charges the decoupling and c_cs within the wake.
-xpcs vb_cas vbp vdda vdda sky130_fd_pr__pfet_01v8 w=36.96 l=0.5 nf=8 ad=5.359 as=6.699 pd=39.28 ps=49.1
-* 1.95 kohm lifts vb_cas so that m_cs sits 0.2 V above its V_dsat
-xrk vb_cas vb_cs vss sky130_fd_pr__res_high_po w=1.41 l=7.9
+xpcs vb_cas vbp vdda vdda sky130_fd_pr__pfet_01v8 w=45.0 l=0.5 nf=8 ad=5.359 as=6.699 pd=39.28 ps=49.1
+* 1.35 kohm lifts vb_cas so that m_cs sits about 0.1 V above its V_dsat at slow_hot, and xpcs
+* keeps its own margin at the crossings
+xrk vb_cas vb_cs vss sky130_fd_pr__res_high_po w=1.41 l=5.4
 * the replica is the cascoded pair, so its m_cs has the core's V_DS at every corner
 xrepcas vb_cs vb_cas csdrain vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xrepcs csdrain vb_cs vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrepcs csdrain vb_cs vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * follower bias
-* 63 units, 141 uA for one finger of m_sf at 3.6 mA over 26
-xpsf vb_sf vbp vdda vdda sky130_fd_pr__pfet_01v8 w=27.3 l=0.5 nf=6 ad=3.959 as=5.278 pd=29.04 ps=38.72
-xrepsf vb_sf vb_sf outlevel vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 3.6 kohm puts the replica source, and so rf_out, at 0.5 V
-xro outlevel vss vss sky130_fd_pr__res_high_po w=1.41 l=14.2
+* 133 uA for one finger of m_sf at 3.2 mA over 24
+xpsf vb_sf vbf vdda vdda sky130_fd_pr__pfet_01v8 w=266 l=0.5 nf=28 ad=38.57 as=41.325 pd=274.12 ps=293.7
+xrepsf vb_sf vb_sf outlevel vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 3.8 kohm puts the replica source, and so rf_out, at 0.5 V
+xro outlevel vss vss sky130_fd_pr__res_high_po w=1.41 l=15.0
 
 * sink bias
-* 44 units, 100 uA for one finger of m_sink at 3.6 mA over 36
+* 44 units, 100 uA for one finger of m_sink at 3.2 mA over 32
 xpsink vb_sink vbp vdda vdda sky130_fd_pr__pfet_01v8 w=18.13 l=0.5 nf=4 ad=2.629 as=3.944 pd=19.29 ps=28.94
 * 3.5 kohm drops the replica drain to 0.5 V, the V_DS of m_sink at rf_out
 xrdsink vb_sink sinkdrain vss sky130_fd_pr__res_high_po w=1.41 l=13.4
-xrepsink sinkdrain vb_sink vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepsink sinkdrain vb_sink vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * decoupling
 * 1.25 pF on the follower and cg biases
@@ -82,6 +97,8 @@ xcsink vb_sink vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * minimum width, each holds only leakage
 xoffp vbp en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffn vbn en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffq vbq en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffd vbd en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffcg vb_cg en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffcas vb_cas en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffcs vb_cs en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

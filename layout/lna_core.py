@@ -6,19 +6,19 @@ import gdstk
 
 # device table: a resize is an edit here
 DEVICES = {
-    "m_cg": {"model": "nfet_01v8_lvt", "fingers": 28, "finger_width": 4.0, "length": 0.25},
+    "m_cg": {"model": "nfet_01v8_lvt", "fingers": 28, "finger_width": 4.0, "length": 0.18},
     "m_src": {"model": "nfet_01v8", "fingers": 40, "finger_width": 1.6, "length": 0.5},
-    "m_cs": {"model": "nfet_01v8", "fingers": 64, "finger_width": 4.0, "length": 0.15},
+    "m_cs": {"model": "nfet_01v8_lvt", "fingers": 64, "finger_width": 4.0, "length": 0.15},
     "m_cas": {"model": "nfet_01v8", "fingers": 64, "finger_width": 4.0, "length": 0.15},
-    "m_sf": {"model": "nfet_01v8", "fingers": 26, "finger_width": 4.0, "length": 0.15},
-    "m_sink": {"model": "nfet_01v8", "fingers": 36, "finger_width": 4.0, "length": 0.15},
+    "m_sf": {"model": "nfet_01v8_lvt", "fingers": 24, "finger_width": 4.0, "length": 0.15},
+    "m_sink": {"model": "nfet_01v8_lvt", "fingers": 32, "finger_width": 4.0, "length": 0.15},
     "r_cg": {"strips": 2, "width": 5.73, "length": 9.1},
-    "r_cs": {"strips": 5, "width": 5.73, "length": 8.0},
-    "r_deg": {"strips": 10, "width": 5.73, "length": 23.3},
-    "r_b1": {"strips": 1, "width": 1.41, "length": 7.2},
+    "r_cs": {"strips": 5, "width": 5.73, "length": 6.35},
+    "r_deg": {"strips": 10, "width": 5.73, "length": 20.9},
+    "r_b1": {"strips": 1, "width": 1.41, "length": 12.6},
     "r_b2": {"strips": 1, "width": 1.41, "length": 35},
     "r_b3": {"strips": 1, "width": 1.41, "length": 53},
-    "c_cs": {"width": 59, "length": 59},
+    "c_cs": {"width": 44.6, "length": 44.6},
     "c_sf": {"width": 22.4, "length": 22.4},
     "c_sk": {"width": 27.4, "length": 27.4},
 }
@@ -26,7 +26,7 @@ DUMMIES = 2
 
 # branch currents in mA, and the width of metal each mA gets in um
 # The kit's tech LEF allows 2.8 mA/um on met1 and met2, 6.8 on met3 and met4, and 0.48 mA a via2, at 90 C.
-CURRENT = {"cs": 6.5, "cg": 3.1, "sf": 3.6}
+CURRENT = {"cs": 8.2, "cg": 3.1, "sf": 3.2}
 UM_PER_MA = 1.0
 VIA2_MA = 0.48
 
@@ -497,6 +497,10 @@ def build(name):
     merged = [list(spans[0])]
     for x0, x1 in spans[1:]:
         if x0 <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], x1)
+        elif x0 - merged[-1][1] < 0.3:
+            # a gap under the met3 spacing is filled over the bus
+            d.box("m3", merged[-1][1], z_bus[0], x0, z_bus[1])
             merged[-1][1] = max(merged[-1][1], x1)
         else:
             merged.append([x0, x1])

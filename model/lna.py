@@ -140,6 +140,15 @@ def first_order(core, frequency=1e9):
     }
 
 
+def y_node(core, frequency=1e9):
+    """(capacitance, pole frequency) of y from its driving-point admittance, the source port held at 0 V."""
+    at = int(np.argmin(abs(core.frequency - frequency)))
+    admittance = 1 / solve(core, source=0.0, injected={"y": 1.0})["y"][at]
+    omega = 2 * np.pi * core.frequency[at]
+    capacitance = admittance.imag / omega
+    return capacitance, admittance.real / (2 * np.pi * capacitance)
+
+
 def cancellation(core):
     """Output of the common-gate channel noise against the output of the same current injected at x alone.
 

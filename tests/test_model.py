@@ -42,6 +42,15 @@ def test_common_gate_matches_at_one_over_gm():
     assert abs(complex(s11[0])) < 1e-9
 
 
+def test_pole_at_y_of_a_resistor_and_capacitor():
+    load, farads = 300.0, 200e-15
+    core = cg_core(0.0, 0.0, load)
+    core.parts["c_y"] = {("y", "y"): np.array([2j * np.pi * 1e9 * farads])}
+    capacitance, pole = lna.y_node(core)
+    assert capacitance == pytest.approx(farads, rel=1e-9)
+    assert pole == pytest.approx(1 / (2 * np.pi * load * farads), rel=1e-9)
+
+
 def divider_core(series_ohms, shunt_ohms):
     frequency = np.array([1e9, 2e9])
     entries = {"r_series": two_terminal("rf_in", "rf_out", 1 / series_ohms),

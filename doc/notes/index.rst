@@ -25,3 +25,4 @@ Each note records a failure met while building the amplifier, its cause and its 
    calibration_request
    routed_logic
    model_solver
+   source_leg

@@ -19,3 +19,11 @@ The same fault came back when the z bus moved to met4 alone. Each drop and each 
 array, and where a strap overlapped a drop the two arrays sat on different offsets. `signoff run
 signoff/lna_core.toml` gave 48 via3.1_b and 32 via3.2 markers. The spans of the drops and straps are now merged
 where they overlap before the cuts go in, and the same run has been clean since.
+
+Met3 notches on the z bus
+-------------------------
+
+With M_cs at 8.1 mA the straps of the cs column widened, and two of them came to lie 0.16 and 0.27 um from a drop
+of the load array over the z bus, where both are met3 of the same net. `signoff run signoff/lna_core.toml` gave 2
+m3.2 markers in KLayout and 18 met3.2 markers in Magic. A gap under 0.3 um between a strap and a drop is now filled
+with met3 over the height of the bus, and the two spans take one via3 array. The same run has been clean since.
