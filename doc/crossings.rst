@@ -16,46 +16,46 @@ replica_margin_mv the least).
      - ff_cold
    * - lna.code
      - 10
-     - 18
-     - 23
+     - 16
+     - 20
      - 12
      - 9
    * - lna.s21_min_db
-     - 11.54
-     - 10.95
-     - 10.53
-     - 12.54
-     - 11.72
+     - 11.33
+     - 10.77
+     - 10.34
+     - 12.38
+     - 11.57
    * - lna.nf_max_db
-     - 3.414
-     - 4.546
-     - 4.879
-     - 4.364
-     - 3.28
+     - 3.468
+     - 4.698
+     - 4.964
+     - 4.425
+     - 3.37
    * - lna.s11_max_db
-     - -9.291
-     - -8.922
-     - -9.2
-     - -8.896
-     - -9.48
+     - -9.27
+     - -8.999
+     - -9.235
+     - -8.911
+     - -9.484
    * - lna.power_mw
-     - 18.1
-     - 32.24
-     - 28.76
-     - 31.7
-     - 28.89
+     - 17.68
+     - 31.71
+     - 28.4
+     - 31.07
+     - 28.23
    * - lna.sat_min_mv
-     - 117.5
-     - 34.05
-     - -14.48
-     - 198.7
-     - 162.5
+     - 91.26
+     - 57.46
+     - 4.231
+     - 156.8
+     - 132.5
    * - lna.replica_margin_mv
-     - 1194
-     - 540.8
-     - 587.3
-     - 853.7
-     - 1132
+     - 1218
+     - 557.5
+     - 594.6
+     - 884.9
+     - 1156
    * - comparator.offset_mv
      - 0.04419
      - 0.07202
@@ -69,8 +69,8 @@ replica_margin_mv the least).
      - 21.34
      - 14.22
    * - startup.settle_ns
-     - 47.15
-     - 81.85
-     - 102.5
+     - 47.05
+     - 81.55
+     - 102
      - 33.85
-     - 37.35
+     - 37.25

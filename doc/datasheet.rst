@@ -29,7 +29,7 @@ Block diagram
                           R_b2 (vb_sink)   |
                                           vss
 
-    lna_bias        constant-gm reference, core biases, power-down clamps
+    lna_bias        constant-gm reference, core biases, weak-inversion leg for vb_cg and vb_sf, clamps
     cal_dac         5-bit current DAC on vbp, code[4:0] -> vg_src (I_cg = 20 I_dac)
     cal_replica     copy of M_cg on vg_src at a quarter of its current density, R_ref, hold capacitor
     cal_comparator  StrongARM latch behind two auto-zeroed preamplifier stages
@@ -47,7 +47,7 @@ Pins
      - Function
    * - rf_in
      - in
-     - 0.65 to 0.91 V DC inside, AC-coupled
+     - 0.45 to 0.79 V DC inside, AC-coupled
      - 50 ohm RF input, external DC block
    * - rf_out
      - out
@@ -183,80 +183,92 @@ The model bench in the run named by the results table gave, at the calibrated co
      - slow_cold
      - fast_hot
    * - code
-     - 16
-     - 20
-     - 18
-     - 16
+     - 11
+     - 13
+     - 12
+     - 10
    * - S21 at 1 GHz, model (dB)
-     - 14.144
-     - 14.203
-     - 13.193
-     - 13.926
+     - 13.886
+     - 13.964
+     - 13.248
+     - 13.605
    * - S21 at 1 GHz, transistors (dB)
-     - 14.144
-     - 14.203
-     - 13.193
-     - 13.926
+     - 13.886
+     - 13.964
+     - 13.248
+     - 13.605
    * - model_s21, difference (dB)
-     - 8.1e-6
-     - 1.3e-5
-     - 1.5e-5
-     - 3.3e-6
+     - 1.7e-5
+     - 1.8e-5
+     - 1.6e-5
+     - 2.3e-5
    * - S11 at 1 GHz, model / transistors (dB)
-     - -13.79 / -13.79
-     - -12.01 / -12.01
-     - -13.85 / -13.85
-     - -13.38 / -13.38
+     - -14.41 / -14.41
+     - -12.82 / -12.82
+     - -13.98 / -13.98
+     - -14.77 / -14.77
    * - NF at 1 GHz, model / transistors (dB)
-     - 3.90 / 3.90
-     - 4.42 / 4.43
-     - 3.39 / 3.39
-     - 4.35 / 4.36
+     - 3.57 / 3.58
+     - 4.16 / 4.18
+     - 3.01 / 3.03
+     - 4.02 / 4.05
    * - S21 at 1 GHz, first-order terms (dB)
-     - 15.36
-     - 15.78
-     - 14.94
-     - 14.53
+     - 15.43
+     - 15.76
+     - 15.19
+     - 14.68
    * - cancelling condition, first order (1 is exact)
+     - 0.91
+     - 0.80
+     - 0.84
      - 0.87
-     - 0.78
-     - 0.78
-     - 0.93
    * - common-gate noise left at the output, 1 GHz (dB)
-     - -23.3
-     - -17.1
-     - -17.4
-     - -26.8
+     - -18.3
+     - -14.6
+     - -15.3
+     - -19.4
+   * - capacitance at y, 1 GHz (fF)
+     - 298
+     - 304
+     - 298
+     - 299
+   * - pole at y (GHz)
+     - 2.20
+     - 1.86
+     - 1.95
+     - 2.53
    * - input resistance step of one code (ohm)
-     - 0.37
-     - 0.11
-     - 0.55
-     - 0.06
+     - 0.60
+     - 0.44
+     - 0.73
+     - 0.47
    * - match error left by the calibration (ohm)
-     - 1.21
-     - 1.18
-     - 1.54
-     - 0.89
+     - 1.39
+     - 1.36
+     - 1.81
+     - 1.09
    * - wake, model / wake bench (ns)
-     - 72 / 77
-     - 78 / 135
-     - 102 / 152
-     - 46 / 53
+     - 74 / 103
+     - 94 / 140
+     - 106 / 144
+     - 46 / 82
    * - IIP3 at 1 GHz, model (dBm)
+     - -7.0
+     - -6.7
+     - -9.2
      - -3.6
-     - -3.8
-     - -5.3
-     - -1.0
 
-The model and the transistors agree on S21 within 2e-5 dB, because the parts combine linearly at one bias and
+The model and the transistors agree on S21 within 3e-5 dB, because the parts combine linearly at one bias and
 every part is measured with its own capacitance, so what is left is numerical. The noise figures differ by
-0.01 dB or less, and the model leaves out the noise of the bias blocks. The first-order terms, without
-capacitance and without the bias nets, read 0.6 to 1.8 dB high. The wake model follows only the
-coupling networks and the bias nets' own time constants, so it misses the start-up of the reference in lna_bias
-and reads 5 to 57 ns short of the wake bench.
+0.03 dB or less, and the model leaves out the noise of the bias blocks, of which the weak-inversion source of
+vb_cg is the largest. The first-order terms, without capacitance and without the bias nets, read 1.1 to 1.9 dB
+high. The capacitance and pole at y come from the driving-point admittance of y at 1 GHz. The wake model follows
+only the coupling networks and the bias nets' own time constants, so it misses the start-up of the reference in
+lna_bias and reads 29 to 46 ns short of the wake bench.
 
 The intercept was checked once against two tones at 1.00 and 1.02 GHz on the transistors at tt, at the
-calibrated code, with `make iip3-check` (benches/two_tone.py, run on 2026-12-25 on the design of the run above):
+calibrated code, with `make iip3-check` (benches/two_tone.py, run on 2026-12-25 on commit 6937562, the design of
+the run above):
 
 .. list-table::
    :header-rows: 1
@@ -266,20 +278,22 @@ calibrated code, with `make iip3-check` (benches/two_tone.py, run on 2026-12-25 
      - Third-order product out
      - IIP3
    * - -24 dBm
-     - -10.16 dBm
-     - -48.78 dBm
-     - -4.69 dBm
+     - -10.65 dBm
+     - -44.51 dBm
+     - -7.07 dBm
    * - -18 dBm
-     - -4.95 dBm
-     - -31.97 dBm
-     - -4.49 dBm
+     - -5.81 dBm
+     - -29.92 dBm
+     - -5.94 dBm
    * - model, Volterra series
      -
      -
-     - -3.64 dBm
+     - -7.03 dBm
 
-The model reads about 1 dB above the two-tone figure. It takes the devices' transfer curves at their DC bias and
-leaves out the distortion of the output conductances and of the bias blocks. Both meet the stretch goal of -8 dBm.
+At -24 dBm a tone the model is within 0.05 dB of the two-tone figure. At -18 dBm the fundamental has begun to
+compress. The model takes the devices' transfer curves at their DC bias and leaves out the distortion of the
+output conductances and of the bias blocks. At tt both meet the stretch goal of -8 dBm, and at slow_cold the model
+gives -9.2 dBm.
 
 Calibration logic
 -----------------
@@ -340,22 +354,24 @@ calibration is requested by a rising edge of cal_start while en is high, and rst
 Rows not met and known limitations
 ----------------------------------
 
-Two rows of the specification are not met. Each has three or more recorded attempts, and each is printed as
-unmet with its best figure by every sign-off run:
+One row of the specification is not met. It has three or more recorded attempts and is printed as unmet with its
+best figure by every sign-off run:
 
-- Noise figure (row nf): the greatest noise figure over the band is 5.21 dB at slow_hot and 5.02 dB at fast_hot
-  against 5 dB, with 4.40 dB at tt and 3.98 dB at slow_cold. M_cs alone gives F - 1 of 0.93 to 1.16 at slow_hot,
-  and a wider M_cs costs S11 at the input. The attempts are in the noise figure note.
 - Comparator offset (row comparator_offset): the offset sigma over 20 samples is 0.141 mV at fast_hot against
   0.13 mV (0.089 mV at tt). The attempts are in the comparator offset note. The calibrated codes of the mismatch
-  run stay within 13 to 22, and every one of the 80 samples meets the S11 limit.
+  run stay within 9 to 15, and every one of the 80 samples meets the S11 limit.
 
-The stretch row nf_1g is missed (3.90 dB at 1 GHz at tt against 3.5 dB). The gain step for strong blockers is
-later work and is not built.
+The noise figure row is met at every corner, with 4.92 dB at slow_hot, the worst (noise figure note). Two stretch
+rows are missed: nf_1g (3.58 dB at 1 GHz at tt against 3.5 dB) and iip3 (-9.2 dBm from the model at slow_cold
+against -8 dBm, with -7.0 dBm at tt), which the lvt combiner of the noise-figure redesign traded for gain and noise.
+The power row is a typical figure. Over the 20 mismatch samples at tt the power spreads from 22.8 to 26.2 mW, from
+the two-finger replica of M_cs (finding N7 of the design review). The gain step for strong blockers is later work
+and is not built.
 
-Beyond the specification's corners, the crossings of its ranges were run once (`make crossings`). At ss with
-low passives at 1.62 V and 85 C, and at ff with low supply and high temperature, the calibration ends at code 31
-with M_src out of saturation by 46 and 24 mV, and the noise figure reaches 5.29 dB at ss with low passives.
-The codes that the calibration finds lie 0.00 to 0.11 dB of S11 from the codes of least S11 at the four corners
-(`make s11-sweep`). The comparator's first stage is a 20 um2 pfet_01v8_lvt pair that stores its offset, where the
-architecture's block table asks for 50 um2 or more a device (change C2 of the design review).
+Beyond the specification's corners, the crossings of its ranges were run once (`make crossings`, doc/crossings.rst).
+The calibration ends at codes 9 to 20, every core device and bias source is saturated (the least margin is 4 mV,
+the vb_cg source at ss with low passives, 1.62 V and 85 C), the greatest noise figure is 4.96 dB at that crossing,
+and S11 is -8.91 dB or less. The codes that the calibration finds lie within 0.05 dB of S11 of the codes of least
+S11 at the four corners (`make s11-sweep`, doc/s11_sweep.rst). The comparator's first stage is a 20 um2
+pfet_01v8_lvt pair that stores its offset, where the architecture's block table asks for 50 um2 or more a device
+(change C2 of the design review).

@@ -278,8 +278,8 @@ N1 to N3 came from a reading of the first plan of the redesign against the requi
 and N5 from a clean-clone run of the drawn core and single changes to its slow_hot deck. The changed plan (lvt
 devices in the signal path, a weak-inversion leg for the vb_cg and vb_sf sources, less capacitance at x) was then
 reviewed before it was adopted, by reading, hand calculation and schematic decks of a scratch copy with the
-logic's outputs held. N6 to N10 are from that review. The figures in the last column are from the lna, wake and
-model benches and `make crossings` on the final design (results of the design review section of the datasheet).
+logic's outputs held. N6 to N10 are from that review. The runs in the last column were made on the final design,
+in the CI run named by the datasheet's results table and by `make crossings` on the same commit.
 
 .. list-table::
    :header-rows: 1

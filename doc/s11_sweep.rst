@@ -15,162 +15,162 @@ marked with C, and the code of least S11 with B.
      - slow_cold
      - fast_hot
    * - 0
-     - -8.11 (61.7)
-     - -7.25 (68.0)
-     - -7.54 (65.7)
-     - -8.45 (58.3)
+     - -8.85 (58.0)
+     - -8.03 (64.8)
+     - -8.26 (62.2)
+     - -9.20 (54.4)
    * - 1
-     - -8.22 (60.8)
-     - -7.36 (67.0)
-     - -7.67 (64.6)
-     - -8.51 (57.5)
+     - -8.93 (57.0)
+     - -8.14 (63.8)
+     - -8.38 (61.0)
+     - -9.24 (53.5)
    * - 2
-     - -8.31 (59.9)
-     - -7.46 (66.1)
-     - -7.80 (63.5)
-     - -8.57 (56.8)
+     - -9.01 (56.1)
+     - -8.25 (62.7)
+     - -8.50 (59.9)
+     - -9.28 (52.7)
    * - 3
-     - -8.40 (59.1)
-     - -7.55 (65.2)
-     - -7.92 (62.5)
-     - -8.61 (56.2)
+     - -9.08 (55.2)
+     - -8.34 (61.8)
+     - -8.60 (58.9)
+     - -9.31 (52.0)
    * - 4
-     - -8.47 (58.3)
-     - -7.64 (64.4)
-     - -8.03 (61.5)
-     - -8.65 (55.6)
+     - -9.13 (54.3)
+     - -8.43 (60.9)
+     - -8.70 (57.9)
+     - -9.33 (51.3)
    * - 5
-     - -8.54 (57.6)
-     - -7.72 (63.6)
-     - -8.13 (60.6)
-     - -8.68 (55.1)
+     - -9.18 (53.5)
+     - -8.50 (60.0)
+     - -8.78 (56.9)
+     - -9.34 (50.6)
    * - 6
-     - -8.61 (56.9)
-     - -7.79 (62.9)
-     - -8.23 (59.8)
-     - -8.70 (54.6)
+     - -9.22 (52.8)
+     - -8.57 (59.2)
+     - -8.85 (56.1)
+     - -9.35 (50.0)
    * - 7
-     - -8.66 (56.2)
-     - -7.85 (62.2)
-     - -8.32 (59.0)
-     - -8.72 (54.1)
+     - -9.25 (52.1)
+     - -8.63 (58.5)
+     - -8.92 (55.2)
+     - -9.35 (49.4) B
    * - 8
-     - -8.72 (55.6)
-     - -7.91 (61.6)
-     - -8.40 (58.2)
-     - -8.73 (53.7)
+     - -9.28 (51.4)
+     - -8.68 (57.8)
+     - -8.98 (54.4)
+     - -9.34 (48.9)
    * - 9
-     - -8.76 (55.0)
-     - -7.96 (61.0)
-     - -8.48 (57.5)
-     - -8.74 (53.3)
+     - -9.29 (50.8)
+     - -8.72 (57.1)
+     - -9.03 (53.7)
+     - -9.34 (48.4)
    * - 10
-     - -8.80 (54.5)
-     - -8.01 (60.4)
-     - -8.55 (56.8)
-     - -8.74 (52.9) B
+     - -9.31 (50.2)
+     - -8.76 (56.5)
+     - -9.07 (52.9)
+     - -9.32 (47.9) C
    * - 11
-     - -8.83 (54.0)
-     - -8.04 (59.9)
-     - -8.61 (56.1)
-     - -8.73 (52.6)
+     - -9.31 (49.7) C
+     - -8.79 (55.9)
+     - -9.10 (52.3)
+     - -9.31 (47.5)
    * - 12
-     - -8.86 (53.5)
-     - -8.08 (59.3)
-     - -8.67 (55.4)
-     - -8.72 (52.2)
+     - -9.32 (49.1) B
+     - -8.81 (55.4)
+     - -9.13 (51.6) C
+     - -9.29 (47.0)
    * - 13
-     - -8.89 (53.0)
-     - -8.10 (58.9)
-     - -8.73 (54.8)
-     - -8.71 (52.0)
+     - -9.31 (48.6)
+     - -8.83 (54.9) C
+     - -9.16 (51.0)
+     - -9.27 (46.6)
    * - 14
-     - -8.91 (52.6)
-     - -8.13 (58.4)
-     - -8.78 (54.2)
-     - -8.68 (51.7)
+     - -9.31 (48.1)
+     - -8.84 (54.4)
+     - -9.17 (50.3)
+     - -9.24 (46.3)
    * - 15
-     - -8.92 (52.1)
-     - -8.14 (58.0)
-     - -8.82 (53.7)
-     - -8.66 (51.5)
+     - -9.30 (47.6)
+     - -8.84 (53.9)
+     - -9.18 (49.8)
+     - -9.21 (45.9)
    * - 16
-     - -8.94 (51.8) C
-     - -8.15 (57.8)
-     - -8.86 (53.2)
-     - -8.63 (51.3) C
+     - -9.28 (47.2)
+     - -8.84 (53.7) B
+     - -9.18 (49.2) B
+     - -9.18 (45.6)
    * - 17
-     - -8.94 (51.4)
-     - -8.16 (57.5)
-     - -8.90 (52.6)
-     - -8.59 (51.1)
+     - -9.27 (46.8)
+     - -8.84 (53.4)
+     - -9.18 (48.7)
+     - -9.15 (45.2)
    * - 18
-     - -8.95 (51.0)
-     - -8.16 (57.1)
-     - -8.93 (52.1) C
-     - -8.55 (51.0)
+     - -9.24 (46.3)
+     - -8.83 (53.0)
+     - -9.18 (48.1)
+     - -9.12 (44.9)
    * - 19
-     - -8.95 (50.7) B
-     - -8.17 (56.8)
-     - -8.96 (51.7)
-     - -8.50 (50.9)
+     - -9.22 (45.9)
+     - -8.82 (52.7)
+     - -9.17 (47.6)
+     - -9.08 (44.6)
    * - 20
-     - -8.94 (50.4)
-     - -8.17 (56.4) CB
-     - -8.98 (51.2)
-     - -8.44 (50.8)
+     - -9.19 (45.5)
+     - -8.81 (52.4)
+     - -9.15 (47.1)
+     - -9.04 (44.3)
    * - 21
-     - -8.94 (50.1)
-     - -8.17 (56.1)
-     - -9.00 (50.8)
-     - -8.38 (50.7)
+     - -9.16 (45.1)
+     - -8.80 (52.1)
+     - -9.13 (46.6)
+     - -8.99 (44.1)
    * - 22
-     - -8.93 (49.8)
-     - -8.16 (55.8)
-     - -9.01 (50.3)
-     - -8.31 (50.7)
+     - -9.13 (44.7)
+     - -8.78 (51.8)
+     - -9.10 (46.1)
+     - -8.95 (43.8)
    * - 23
-     - -8.91 (49.5)
-     - -8.16 (55.6)
-     - -9.02 (49.9)
-     - -8.23 (50.7)
+     - -9.09 (44.3)
+     - -8.76 (51.5)
+     - -9.08 (45.6)
+     - -8.90 (43.5)
    * - 24
-     - -8.89 (49.2)
-     - -8.15 (55.4)
-     - -9.03 (49.5)
-     - -8.15 (50.7)
+     - -9.05 (44.0)
+     - -8.74 (51.3)
+     - -9.04 (45.2)
+     - -8.85 (43.3)
    * - 25
-     - -8.87 (49.0)
-     - -8.15 (55.1)
-     - -9.04 (49.1)
-     - -8.05 (50.7)
+     - -9.01 (43.6)
+     - -8.72 (51.1)
+     - -9.01 (44.7)
+     - -8.80 (43.0)
    * - 26
-     - -8.85 (48.7)
-     - -8.14 (54.9)
-     - -9.04 (48.7) B
-     - -7.95 (50.8)
+     - -8.96 (43.2)
+     - -8.70 (50.9)
+     - -8.97 (44.3)
+     - -8.74 (42.8)
    * - 27
-     - -8.82 (48.5)
-     - -8.13 (54.6)
-     - -9.04 (48.4)
-     - -7.85 (50.9)
+     - -8.91 (42.9)
+     - -8.68 (50.7)
+     - -8.93 (43.8)
+     - -8.68 (42.5)
    * - 28
-     - -8.79 (48.3)
-     - -8.12 (54.4)
-     - -9.03 (48.0)
-     - -7.74 (50.9)
+     - -8.86 (42.5)
+     - -8.65 (50.5)
+     - -8.89 (43.4)
+     - -8.62 (42.3)
    * - 29
-     - -8.75 (48.0)
-     - -8.11 (54.2)
-     - -9.02 (47.7)
-     - -7.62 (51.0)
+     - -8.81 (42.2)
+     - -8.63 (50.3)
+     - -8.85 (43.0)
+     - -8.56 (42.1)
    * - 30
-     - -8.71 (47.8)
-     - -8.09 (54.0)
-     - -9.01 (47.3)
-     - -7.50 (51.1)
+     - -8.76 (41.8)
+     - -8.60 (50.1)
+     - -8.80 (42.6)
+     - -8.50 (41.9)
    * - 31
-     - -8.67 (47.6)
-     - -8.08 (53.8)
-     - -8.99 (47.0)
-     - -7.38 (51.3)
+     - -8.71 (41.5)
+     - -8.58 (50.0)
+     - -8.76 (42.2)
+     - -8.44 (41.7)

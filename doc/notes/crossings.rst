@@ -14,7 +14,17 @@ saturation by 46 and 24 mV (row headroom), and cal_range misses its top bound. T
 passives was 5.29 dB. The supply power at ff with high passives and 1.98 V was 28.6 mW, which the power row does
 not bound outside typical.
 
-The fix is still open. The calibration target follows the sheet resistance of res_high_po, whose spread is
+The fix was left open at that run. The calibration target follows the sheet resistance of res_high_po, whose spread is
 larger than the match needs, while the DAC's range and M_src's headroom were set for the four corners only. A
 reference that tracks the input resistance of the core, with less R_deg on M_src at the top of the range, is the
-next step. The case is listed in signoff/pending under crossings.
+next step.
+
+After the noise-figure redesign
+-------------------------------
+
+The redesign raised the calibration target by 6% and shortened M_cg, which needs less current for its gm, and it
+lowered R_deg to 126 ohm. `make crossings` on the redesigned core (commit 6937562) found codes from 9 (ff_cold) to
+20 (ss with low passives), so no search ends at a rail. Every core device and every bias source is saturated at
+every crossing. The least margin is the vb_cg source's 4 mV at ss with low passives, where M_src keeps 64 mV and the
+vb_cas source 27 mV. The greatest noise figure is 4.96 dB, at ss with low passives, and S11 is -8.91 dB or less.
+The supply power at the fast crossings is 28.2 to 31.7 mW, which the power row does not bound outside typical.

@@ -15,16 +15,18 @@ vbf. It had two faults:
 - The greatest noise figure at fast_hot rose from 4.40 to 4.66 dB, at 0.3 GHz. The noise bench put F - 1 of 0.11
   there on the nfet mirror (W 12, L 1), whose flicker noise the pfet ratio of 3.7 carried onto vb_cg.
 
-The leg now starts from vbp. A 27 uA pfet on vbp feeds an nfet diode, and an nfet four times its size draws
-108 uA from the pfet diode, so its noise current is a quarter of the first cut's for the same output. vbf is
-filtered by 5 kohm into 0.2 pF and the source gates. A minimum pfet holds vbq at vdda and a minimum nfet holds the
+The leg now starts from vbp. A 27 uA pfet on vbp feeds an nfet diode, and an nfet twice its size draws 54 uA
+from the pfet diode, so the mirror's noise reaches the sources with half the first cut's power. vbf is filtered
+by 5 kohm into 0.2 pF and the source gates. A minimum pfet holds vbq at vdda and a minimum nfet holds the
 nfet diode at vss in sleep. The sources and xpq are drawn at L = 0.5, because at L = 0.25 the sources passed only
 76 to 83% of their ratio at the V_SD of slow_hot, which put x 100 mV lower than the replica's own level at every
 corner and spread it by 19 mV over the mismatch samples.
 
-With these changes the wake bench gave 134 ns at slow_cold, and the greatest noise figure at fast_hot came back
-below 4.4 dB. Every run here was `signoff sim signoff/tabard_lna.toml BENCH --corner CORNER --samples 0` on the
-working copy of the noise-figure redesign, one bench at one corner.
+With the leg at 108 uA the wake bench gave 134 ns at slow_cold, and the greatest noise figure at fast_hot came
+back to 4.38 dB. Every run here was `signoff sim signoff/tabard_lna.toml BENCH --corner CORNER --samples 0` on the
+working copy of the noise-figure redesign. The leg was halved later for the power row, and the CI run of commit
+6937562 gave a wake of 144 ns at slow_cold and 140 ns at slow_hot. The noise bench there puts F - 1 of 0.09 at
+0.3 GHz on the vb_cg source itself at fast_hot and nothing above 0.01 on the mirror.
 
 At ss with low passives (1.62 V, 85 C) the first runs of `make crossings` still showed the vb_cg source 9 mV and
 the vb_cas source 14 mV into triode. R_deg was lowered from 139 to 126 ohm, which gives M_src the headroom to lower

@@ -33,7 +33,7 @@ the typical curves, the model, the logic and its flow, the layout and the power-
                        R_b2 (vb_sink)   |
                                        vss
 
- lna_bias: constant-gm reference, vb_* and vbp, clamps in power-down
+ lna_bias: constant-gm reference, vb_* and vbp, weak-inversion leg for vb_cg and vb_sf, clamps in power-down
  cal_dac: vbp units, code[4:0] -> vg_src (I_cg = 20 I_dac)
  cal_replica + cal_comparator: replica of M_cg on vg_src, held against live
  cal_sar: clock gate, search, two code banks and a select flop
@@ -42,36 +42,37 @@ the typical curves, the model, the logic and its flow, the layout and the power-
 ## Results
 
 Figures from the `signoff run signoff/tabard_lna.toml` of `make check` in .ci/run, on a clean clone of commit
-ba89b33 with an empty HOME (25 December 2026, 40 minutes for the whole of CI); the design is the same in the commit
-that carries this table. lna_core is extracted from its drawn layout (capacitance only) and the other blocks are
-simulated from their schematics, at the corners of the specification: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V,
-85 C, high R and C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
-Where a row has mismatch samples, the worst sample is given.
+6937562 with an empty HOME (25 December 2026, 56 minutes for the whole of CI on a machine shared with other runs);
+the design is the same in the commit that carries this table. lna_core is extracted from its drawn layout
+(capacitance only) and the other blocks are simulated from their schematics, at the corners of the specification:
+tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 85 C, high R and C), slow_cold (ss, 1.62 V, -40 C, high R and C) and
+fast_hot (ff, 1.98 V, 85 C, low R and C). Where a row has mismatch samples, the worst sample is given.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| gain at 1 GHz after calibration, sleep and wake, transient (function) | 10 dB or more | 14.14 dB | 14.20 dB | 13.19 dB | 13.92 dB | met |
-| least S21, 0.3 to 2.5 GHz | 10 dB or more | 11.45 dB | 10.94 dB | 10.11 dB | 11.58 dB | met |
-| greatest noise figure, 0.3 to 2.5 GHz | 5 dB or less | 4.40 dB | 5.21 dB | 3.98 dB | 5.02 dB | missed |
-| greatest S11 after calibration | -8 dB or less | -8.94 dB | -8.17 dB | -8.93 dB | -8.63 dB | met |
-| greatest S11, 20 mismatch samples at each corner | -8 dB or less | -8.90 dB | -8.15 dB | -8.88 dB | -8.55 dB | met |
-| greatest S11 at the reset code (reported) |  | -8.94 dB | -8.15 dB | -8.86 dB | -8.63 dB |  |
+| gain at 1 GHz after calibration, sleep and wake, transient (function) | 10 dB or more | 13.88 dB | 13.96 dB | 13.24 dB | 13.60 dB | met |
+| least S21, 0.3 to 2.5 GHz | 10 dB or more | 11.48 dB | 11.08 dB | 10.50 dB | 11.53 dB | met |
+| greatest noise figure, 0.3 to 2.5 GHz | 5 dB or less | 4.10 dB | 4.92 dB | 3.61 dB | 4.55 dB | met |
+| greatest S11 after calibration | -8 dB or less | -9.31 dB | -8.83 dB | -9.13 dB | -9.32 dB | met |
+| greatest S11, 20 mismatch samples at each corner | -8 dB or less | -9.29 dB | -8.77 dB | -9.05 dB | -9.30 dB | met |
+| greatest S11 at the reset code (reported) |  | -9.28 dB | -8.84 dB | -9.18 dB | -9.18 dB |  |
 | calibration time, 20 MHz cycles | 40 or less | 26.4 | 26.4 | 26.4 | 26.4 | met |
-| calibrated code | 1 to 30 | 16 | 20 | 18 | 16 | met |
-| calibrated code over 20 mismatch samples (reported) |  | 13 to 18 | 18 to 22 | 15 to 21 | 13 to 18 |  |
-| wake, gain within 1 dB of final | 200 ns or less | 77 ns | 135 ns | 152 ns | 53 ns | met |
+| calibrated code | 1 to 30 | 11 | 13 | 12 | 10 | met |
+| calibrated code over 20 mismatch samples (reported) |  | 9 to 13 | 11 to 14 | 10 to 15 | 9 to 13 |  |
+| wake, gain within 1 dB of final | 200 ns or less | 103 ns | 140 ns | 144 ns | 82 ns | met |
 | power-down current, clock running | 5 uA or less |  |  |  | 0.47 uA | met |
-| power-down current drift over its window | 0.25 uA or less |  |  |  | 0.014 uA | met |
-| power after calibration | 25 mW or less | 22.5 mW |  |  |  | met |
-| least mu, 10 MHz to 10 GHz, 32 codes, -40 and 85 C | 1 or more | 1.091 | 1.111 | 1.111 | 1.069 | met |
-| bias start-up to 5% | 200 ns or less | 55 ns | 86 ns | 73 ns | 50 ns | met |
-| least V_DS - V_dsat of the signal devices | 0 mV or more | 207 mV | 31 mV | 157 mV | 210 mV | met |
-| least V_DS - V_dsat of the replica during the search | 50 mV or more | 732 mV | 630 mV | 814 mV | 664 mV | met |
+| power-down current drift over its window | 0.25 uA or less |  |  |  | 0.011 uA | met |
+| power after calibration | 25 mW or less | 24.49 mW |  |  |  | met |
+| power after calibration, 20 mismatch samples (reported) |  | 22.76 to 26.22 mW |  |  |  |  |
+| least mu, 10 MHz to 10 GHz, 32 codes, -40 and 85 C | 1 or more | 1.095 | 1.112 | 1.112 | 1.078 | met |
+| bias start-up to 5% | 200 ns or less | 54 ns | 87 ns | 72 ns | 50 ns | met |
+| least V_DS - V_dsat of the signal devices and bias sources | 0 mV or more | 107 mV | 67 mV | 68 mV | 153 mV | met |
+| least V_DS - V_dsat of the replica during the search | 50 mV or more | 876 mV | 638 mV | 943 mV | 798 mV | met |
 | comparator offset, sigma of 20 samples | 0.13 mV or less | 0.089 mV |  |  | 0.141 mV | missed |
 | comparator decision at 0.1 mV, vcm 0.35 and 0.6 V | 40 ns or less | 19.4 ns | 26.1 ns | 32.5 ns | 14.0 ns | met |
-| noise figure at 1 GHz (stretch) | 3.5 dB or less | 3.90 dB |  |  |  | missed |
-| model's S21 at 1 GHz against the transistors' (model) | 0.5 dB or less apart | 8e-6 dB | 1.3e-5 dB | 1.5e-5 dB | 3.3e-6 dB | met |
-| IIP3 at 1 GHz (stretch, model) | -8 dBm or more | -3.6 dBm | -3.8 dBm | -5.3 dBm | -1.0 dBm | met |
+| noise figure at 1 GHz (stretch) | 3.5 dB or less | 3.58 dB |  |  |  | missed |
+| model's S21 at 1 GHz against the transistors' (model) | 0.5 dB or less apart | 1.7e-05 dB | 1.8e-05 dB | 1.6e-05 dB | 2.3e-05 dB | met |
+| IIP3 at 1 GHz (stretch, model) | -8 dBm or more | -7.0 dBm | -6.7 dBm | -9.2 dBm | -3.6 dBm | missed |
 | failed checks of the logic bench, Icarus and Verilator | none | 0 |  |  |  | met |
 | unknown outputs after reset, Icarus | none | 0 |  |  |  | met |
 | setup slack of the routed logic, slow and fast Liberty, 5% derate | 0 ns or more | 5.96 ns |  |  |  | met |
@@ -84,7 +85,8 @@ the four corners, with the band shaded) are drawn by `tools/plot_lna.py` from th
 run`, and doc/lna_core_layout.png by `make layout-png` from the GDS.
 
 Rows not met are listed with their reasons in signoff/pending, which CI prints, beside the gain step for strong
-blockers, which is later work. doc/s11_sweep.rst holds S11 against the held code at the four corners, and doc/crossings.rst the
+blockers, which is later work. The power row is a typical figure; over the 20 mismatch samples at tt the power
+spreads from 22.8 to 26.2 mW (finding N7 of the design review). doc/s11_sweep.rst holds S11 against the held code at the four corners, and doc/crossings.rst the
 figures at the crossings of the specification's ranges.
 
 ## Blocks
