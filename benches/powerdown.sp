@@ -35,6 +35,15 @@ cpad_out rf_out 0 100f
 cblock_out rf_out port_out 100p
 rload port_out 0 50
 
+* time-step pacer for the sleep current, not connected to the amplifier
+* The logic draws its sleep current in pulses of about 0.2 ns at the clock edges, and at reltol 1e-4 the steps
+* across them read it up to 10 % high. A 1 V, 3 GHz sine on an ideal capacitor, gated to 1.5 ns from each clock
+* edge of the measurement window, holds the steps near 15 ps there only (note on the run time of the power-down
+* bench).
+vpace_window pace_window 0 pulse(0 1 2020.3n 10p 10p 1.5n 25n)
+bpace pace 0 v = v(pace_window) * sin(2 * pi * 3e9 * time)
+cpace pace 0 1p
+
 * long-sleep state of the ports
 * After the calibration the 100 pF blocks would hold the pads up for about 100 us and hide the lasting current.
 * The transient starts from the operating point with en low, which is the state a long sleep leaves, and two
@@ -58,15 +67,16 @@ set wr_singlescale
 set wr_vecnames
 save i(vdda) i(vccd) v(en) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(memory_in) v(memory_out)
 * The search needs a tight tolerance on the gate-level logic: at the default the solver steps over the latch's
-* regeneration and the comparator decides against a 2.6 mV input at tt.
-option reltol=1e-5
-tran 0.5n 4020n
+* regeneration and the comparator decides against a 2.6 mV input at tt. At 1e-4, with steps of up to 5 ns, it
+* decides as at 1e-5 in half the time.
+option reltol=1e-4
+tran 0.5n 2520n 0 5n
 
 * both supplies over whole clock cycles, in two halves to show that the current has stopped drifting
-meas tran analog_first avg i(vdda) from=2020n to=3020n
-meas tran logic_first avg i(vccd) from=2020n to=3020n
-meas tran analog_second avg i(vdda) from=3020n to=4020n
-meas tran logic_second avg i(vccd) from=3020n to=4020n
+meas tran analog_first avg i(vdda) from=2020n to=2270n
+meas tran logic_first avg i(vccd) from=2020n to=2270n
+meas tran analog_second avg i(vdda) from=2270n to=2520n
+meas tran logic_second avg i(vccd) from=2270n to=2520n
 let current_ua = -1e6 * (analog_first + logic_first + analog_second + logic_second) / 2
 let analog_ua = -1e6 * (analog_first + analog_second) / 2
 let logic_ua = -1e6 * (logic_first + logic_second) / 2

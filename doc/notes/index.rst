@@ -26,3 +26,4 @@ Each note records a failure met while building the amplifier, its cause and its 
    routed_logic
    model_solver
    source_leg
+   powerdown_time

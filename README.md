@@ -43,7 +43,8 @@ the typical curves, the model, the logic and its flow, the layout and the power-
 
 Figures from the `signoff run signoff/tabard_lna.toml` of `make check` in .ci/run, on a clean clone of commit
 6937562 with an empty HOME (25 December 2026, 56 minutes for the whole of CI on a machine shared with other runs);
-the design is the same in the commit that carries this table. lna_core is extracted from its drawn layout
+the design is the same in the commit that carries this table, whose power-down bench measures over a shorter
+window at a looser tolerance (the note on the run time of the power-down bench). lna_core is extracted from its drawn layout
 (capacitance only) and the other blocks are simulated from their schematics, at the corners of the specification:
 tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 85 C, high R and C), slow_cold (ss, 1.62 V, -40 C, high R and C) and
 fast_hot (ff, 1.98 V, 85 C, low R and C). Where a row has mismatch samples, the worst sample is given.
@@ -159,9 +160,9 @@ corner while designing.
 
 | Bench | Kind | Prints |
 |---|---|---|
-| lna | command, benches/lna.py | calibration transient with cal_sar in d_cosim, then .sp and .noise at the chosen code: cal_cycles, code, s21_min_db, nf_max_db, nf_1g_db, s11_max_db, s11_precal_max_db, power_mw, rin_1g_ohm, replica_margin_mv, sat_*_mv of the signal devices and of the vb_cg and vb_sf sources |
+| lna | command, benches/lna.py | calibration transient with cal_sar in d_cosim, then .sp and .noise at the chosen code: cal_cycles, code, s21_min_db, nf_max_db, nf_1g_db, s11_max_db, s11_precal_max_db, power_mw, rin_1g_ohm, replica_margin_mv, x_mv, sat_*_mv of the signal devices and of the four bias sources |
 | wake | deck, benches/wake.sp | starts from the operating point with en low (the long-sleep state of its corner), en rises at 10 ns before reset ends, calibration, sleep, wake with a 1 GHz tone: gain_db, settle_ns, sleep_rf_in_mv, sleep_rf_out_mv |
-| powerdown | deck, benches/powerdown.sp | calibration by the gate-level cal_sar on transistors (reltol 1e-5), then sleep with the clock running: current_ua, drift_ua, code |
+| powerdown | deck, benches/powerdown.sp | calibration by the gate-level cal_sar on transistors (reltol 1e-4), then sleep with the clock running: current_ua, drift_ua, code |
 | stability | command, benches/stability.py | mu_min over all 32 codes from 10 MHz to 10 GHz |
 | startup | deck, benches/startup.sp | settle_ns of the reference current after a supply ramp and after an enable edge |
 | comparator | deck, benches/comparator.sp | cal_comparator behind a copy of the replica's switch and hold capacitor: offset_mv by bisection, decide_ns at plus and minus 0.1 mV |
