@@ -365,7 +365,10 @@ The noise figure row is met at every corner, with 4.92 dB at slow_hot, the worst
 rows are missed: nf_1g (3.58 dB at 1 GHz at tt against 3.5 dB) and iip3 (-9.2 dBm from the model at slow_cold
 against -8 dBm, with -7.0 dBm at tt), which the lvt combiner of the noise-figure redesign traded for gain and noise.
 The power row is a typical figure. Over the 20 mismatch samples at tt the power spreads from 22.8 to 26.2 mW, from
-the two-finger replica of M_cs (finding N7 of the design review). The gain step for strong blockers is later work
+the two-finger replica of M_cs (finding N7 of the design review). The s21 and nf rows hold the nominal design. Over
+the mismatch samples of the same run the least S21 spreads from 9.58 to 11.02 dB at slow_cold, with one sample of
+20 under 10 dB, and the greatest noise figure is above 5 dB in two samples of 20 at slow_hot, at 5.02 dB (finding
+N11). The gain step for strong blockers is later work
 and is not built.
 
 Beyond the specification's corners, the crossings of its ranges were run once (`make crossings`, doc/crossings.rst).

@@ -355,3 +355,12 @@ in the CI run named by the datasheet's results table and by `make crossings` on 
      - low
      - the lna bench prints x_mv, the voltage of rf_in at its operating point.
      - lna bench at every corner
+   * - N11
+     - Found in the CI run of the redesign, not by the review. Over the 20 mismatch samples at slow_cold the
+       least S21 spreads from 9.58 to 11.02 dB (sigma 0.34 dB), and one sample is under 10 dB; over those at
+       slow_hot the greatest noise figure is above 5 dB in two samples (5.02 dB). The s21 and nf rows hold the nominal
+       design only. The combiner and M_cs are mirrored from one- and two-finger lvt replicas.
+     - medium
+     - not made in this change. Larger replicas for the combiner and M_cs would cut the spread at the cost of
+       bias current; the spread is given in the datasheet.
+     - the 80 samples of the lna bench in each sign-off run (s21_min_db and nf_max_db of every sample)

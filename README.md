@@ -87,7 +87,9 @@ run`, and doc/lna_core_layout.png by `make layout-png` from the GDS.
 
 Rows not met are listed with their reasons in signoff/pending, which CI prints, beside the gain step for strong
 blockers, which is later work. The power row is a typical figure; over the 20 mismatch samples at tt the power
-spreads from 22.8 to 26.2 mW (finding N7 of the design review). doc/s11_sweep.rst holds S11 against the held code at the four corners, and doc/crossings.rst the
+spreads from 22.8 to 26.2 mW (finding N7 of the design review). The s21 and nf rows hold the nominal design; over
+the mismatch samples of the same run one of 20 at slow_cold has a least S21 under 10 dB, and two of 20 at slow_hot
+a noise figure above 5 dB (finding N11). doc/s11_sweep.rst holds S11 against the held code at the four corners, and doc/crossings.rst the
 figures at the crossings of the specification's ranges.
 
 ## Blocks
