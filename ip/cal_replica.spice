@@ -27,7 +27,7 @@ xgate_off sink_gate rep_en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=
 * a quarter-size copy does, and a small load leaves its r_o term out of the reading.
 * The search balances near r_rep = 0.9 R_ref, because the hold capacitor couples about 0.9 of the
 * reference step onto held.
-xref_a vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=8.7 $ four strips, 134 ohm
+xref_a vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=8.7 $ four strips, 141 ohm
 xref_b vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=8.7
 xref_c vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=8.7
 xref_d vdda reference vss sky130_fd_pr__res_high_po w=5.73 l=8.7
