@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(KIT_LIB)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-SAR_PORTS := clk rst_n en cal_start cmp_out vccd vss code0 code1 code2 code3 code4 cal_done rep_en sample step cmp_clk
+SAR_PORTS := clk rst_n en cal_start gain_low cmp_out vccd vss code0 code1 code2 code3 code4 cal_done rep_en sample step cmp_clk low_gain
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIGNOFF_FLAGS ?=
@@ -111,6 +111,7 @@ datasheet-plots:
 datasheet-table:
 	$(if $(RUN),,$(error give the run folder, for instance RUN=build/signoff/tabard_lna))
 	$(PYTHON) tools/datasheet_table.py $(RUN) --run "$(RUN_NAME)"
+	$(PYTHON) tools/modes_table.py $(RUN) --run "$(RUN_NAME)"
 
 # two tones on the transistors at tt against the model's intercept, outside CI
 iip3-check: all

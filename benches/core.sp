@@ -7,7 +7,7 @@
 vdda vdda 0 {vdd}
 vccd vccd 0 {vdd}
 
-* enable and the reset code 16 through kit buffers
+* enable and the reset code 16 through kit buffers, high gain
 vhigh high 0 {vdd}
 xen high 0 0 vccd vccd en sky130_fd_sc_hd__buf_2
 xcode0 0 0 0 vccd vccd code0 sky130_fd_sc_hd__buf_2
@@ -16,9 +16,9 @@ xcode2 0 0 0 vccd vccd code2 sky130_fd_sc_hd__buf_2
 xcode3 0 0 0 vccd vccd code3 sky130_fd_sc_hd__buf_2
 xcode4 high 0 0 vccd vccd code4 sky130_fd_sc_hd__buf_2
 
-xbias vdda 0 en vb_cg vb_cas vb_cs vb_sf vb_sink vbp lna_bias
+xbias vdda 0 en 0 vb_cg vb_cas vb_cs vb_sf vb_sink vbp vb_cgh vb_sink2 lna_bias
 xdac vdda 0 en vbp code0 code1 code2 code3 code4 vg_src cal_dac
-xcore rf_in rf_out vdda 0 vb_cg vb_cas vb_cs vb_sf vb_sink vg_src lna_core
+xcore rf_in rf_out vdda 0 vb_cg vb_cas vb_cs vb_sf vb_sink vg_src vb_cgh vb_sink2 lna_core
 
 * board at each port: 50 ohm, 100 pF block, 100 fF pad
 vport1 port_in 0 dc 0 ac 1 portnum 1 z0 50

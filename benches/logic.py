@@ -15,7 +15,7 @@ RTL = ROOT / "rtl/cal_sar.sv"
 TESTBENCH = ROOT / "benches/logic/cal_sar_tb.sv"
 RESET_TEST = ROOT / "benches/logic/cal_sar_reset_tb.sv"
 # what the testbench and the reset test run in full
-CHECKS = 2999
+CHECKS = 4708
 RESET_SAMPLES = 18
 SUMMARY = re.compile(r"logic bench: (\d+) checks, (\d+) failures, (\d+) clock edges")
 RESET_SUMMARY = re.compile(r"reset test: (\d+) unknown output bits in (\d+) samples")

@@ -1,5 +1,5 @@
 """model bench: the model's parameters from block simulations at the calibrated code, and its S21 at 1 GHz
-against the transistors' at the same corner and code."""
+against the transistors' at the same corner and code, in high gain and in low gain."""
 
 import os
 import sys
@@ -23,13 +23,18 @@ SWEEP_MV = 60
 SWEEP_STEP_MV = 2
 POWERS_DBM = np.arange(-40.0, 1.0, 2.0)
 CONFIGURATION = bench.ROOT / "signoff/tabard_lna.toml"
+# files of the transistors' S-parameters and noise by run
+SMALL_SIGNAL = {"code": ("sparameters.txt", "noise.txt"), "low": ("sparameters_low.txt", "noise_low.txt")}
 
 # core nets as the top level names them
 PORT_NETS = {"rf_in": "rf_in", "rf_out": "rf_out", "vdda": "vdda", "vss": "0"}
 STEP_SINK = ("xreplica", "cal_replica", "step_drain", "sink_gate", "step_source", lna.NFET)
 # coupled gates: (device, gate, bias net, coupling resistor, coupling capacitor)
 COUPLED = (("cs", "gcs", "vb_cs", "r_b1", "c_cs"), ("sf", "gsf", "vb_sf", "r_b3", "c_sf"),
-           ("sink", "gsk", "vb_sink", "r_b2", "c_sk"), ("cg", "vb_cg", "vb_cg", None, None))
+           ("sink", "gsk", "vb_sink", "r_b2", "c_sk"), ("sink2", "gsk2", "vb_sink2", "r_b2b", "c_sk2"),
+           ("cg", "vb_cg", "vb_cg", None, None), ("cgh", "vb_cgh", "vb_cgh", None, None))
+# devices swept at their source, whose gm against the gate has the other sign
+SOURCE_SWEPT = ("cg", "cgh")
 
 
 def top_name(net):
@@ -40,19 +45,21 @@ def top_name(net):
     return f"xdut.xcore.{net}"
 
 
-def transistors(setting, code, nets, label):
-    """Bias voltages of the core's nets at a code; at the calibrated code also the amplifier's S-parameters
-    and noise, and the replica in both phases of a compare."""
+def transistors(setting, code, nets, label, low_gain=0):
+    """Bias voltages of the core's nets at a code and gain mode; in the runs of SMALL_SIGNAL also the
+    amplifier's S-parameters and noise, and at the calibrated code in high gain the replica in both phases of
+    a compare."""
     probed = [f"v({top_name(net)})" for net in nets if top_name(net) != "0"]
     lines = [bench.netlist(setting, (bench.ROOT / "rtl/cal_sar_held.spice").read_text()),
-             bench.held(code, replica=0), "op", *(f"print {probe}" for probe in probed)]
-    replica = step = None
+             bench.held(code, replica=0, low_gain=low_gain), "op", *(f"print {probe}" for probe in probed)]
+    if label in SMALL_SIGNAL:
+        network, spectrum = SMALL_SIGNAL[label]
+        lines += [f"sp {GRID}", f"wrdata {network} s_1_1 s_1_2 s_2_1 s_2_2",
+                  f"noise v(port_out) vport1 {GRID}", "setplot previous", f"wrdata {spectrum} inoise_spectrum"]
     if label == "code":
         replica = f"@m.xdut.{lna.probe_path(setting, lna.REPLICA_DEVICE)}"
         step = lna.device(lna.probe_path(setting, STEP_SINK), "id")
-        lines += [f"sp {GRID}", "wrdata sparameters.txt s_1_1 s_1_2 s_2_1 s_2_2",
-                  f"noise v(port_out) vport1 {GRID}", "setplot previous", "wrdata noise.txt inoise_spectrum",
-                  bench.hold(setting.vdd, replica=1), "op", f"let replica_a = {replica}[gm] + {replica}[gmbs]",
+        lines += [bench.hold(setting.vdd, replica=1), "op", f"let replica_a = {replica}[gm] + {replica}[gmbs]",
                   "print replica_a", f"alter @v.xdut.xsar.vstep[dc] = {setting.vdd}", "op",
                   f"let replica_b = {replica}[gm] + {replica}[gmbs]", f"let step_current = {step}",
                   "print replica_b", "print step_current"]
@@ -64,12 +71,14 @@ def transistors(setting, code, nets, label):
     return voltages, {"r_replica": 2 / sum(phases), "step_current": abs(bench.printed(log, "step_current"))}
 
 
-def part_blocks(setting, groups, voltages, code, label):
-    """Each part alone at its bias: admittances, the distorting devices' transfer curves and channel noise."""
+def part_blocks(setting, groups, voltages, code, label, low_gain=0):
+    """Each part alone at its bias: admittances, the distorting devices' transfer curves and channel noise.
+
+    low_gain sets the mode of the bias blocks that load the bias nets."""
     lines = [f'.include "{setting.header}"', f'.include "{setting.netlist}"']
     for group in groups.values():
         lines += parts.fixture(group, voltages)
-    bias, bias_lines = parts.bias_fixture(voltages, code, setting.vdd)
+    bias, bias_lines = parts.bias_fixture(voltages, code, setting.vdd, low_gain)
     lines += bias_lines
     groups = {**groups, "bias": bias}
     for name, group in parts.DEVICES.items():
@@ -152,14 +161,24 @@ def wake_time(core, voltages, gains):
         tau_coupling = 0.0
         if resistor:
             tau_coupling = core.y(capacitor, gate, gate)[low].imag / omega / core.y(resistor, gate, gate)[low].real
-        # the common-gate device is swept at its source, so its gm against the gate has the other sign
-        g1, g2, _ = gains[device] if device != "cg" else (-gains["cg"][0], gains["cg"][1], 0)
+        g1, g2, _ = (-gains[device][0], gains[device][1], 0) if device in SOURCE_SWEPT else gains[device]
         times.append(wake.stage_time(tau_bias, tau_coupling, voltages[gate], g1, g2))
     return max(times) * 1e9
 
 
 def at_tone(values, frequency, point=TONE):
     return complex(np.interp(point, frequency, values.real) + 1j * np.interp(point, frequency, values.imag))
+
+
+def save_curves(setting, core, c1, c3, figure, suffix=""):
+    """The model's two-tone lines and its S21, S11 and noise figure against frequency, for the datasheet."""
+    s11, s21 = amplifier.s_parameters(core)
+    lines = distortion.two_tone_lines(core, c1, c3, POWERS_DBM, TONE)
+    np.savetxt(setting.folder / f"model_iip3{suffix}.txt", np.column_stack([POWERS_DBM, *lines]),
+               header="pin_dbm fundamental_dbm im3_dbm", comments="")
+    np.savetxt(setting.folder / f"model_curves{suffix}.txt",
+               np.column_stack([core.frequency, 20 * np.log10(abs(s21)), 20 * np.log10(abs(s11)), figure]),
+               header="frequency s21_db s11_db nf_db", comments="")
 
 
 def main():
@@ -178,6 +197,11 @@ def main():
     next_tables, _ = part_blocks(setting, groups, next_voltages, neighbour, "next")
     next_core = build_core(setting, fixtures, wires, next_tables, "next")
 
+    # the model in low gain at the same code, every part at the low-gain bias
+    low_voltages, _ = transistors(setting, code, nets, "low", low_gain=1)
+    low_tables, _ = part_blocks(setting, groups, low_voltages, code, "low", low_gain=1)
+    low_core = build_core(setting, fixtures, wires, low_tables, "low")
+
     measured = sparams.network(setting.folder / "sparameters.txt")
     s11, s21 = amplifier.s_parameters(core)
     model_s21 = wrdata.db20(at_tone(s21, core.frequency))
@@ -192,12 +216,17 @@ def main():
                                 replica["r_replica"], replica["step_current"], offset_limit())
 
     c1, c3 = distortion.third_order(core, gains, TONE, SPACING)
-    lines = distortion.two_tone_lines(core, c1, c3, POWERS_DBM, TONE)
-    np.savetxt(setting.folder / "model_iip3.txt", np.column_stack([POWERS_DBM, *lines]),
-               header="pin_dbm fundamental_dbm im3_dbm", comments="")
-    np.savetxt(setting.folder / "model_curves.txt",
-               np.column_stack([core.frequency, 20 * np.log10(abs(s21)), 20 * np.log10(abs(s11)), model_nf]),
-               header="frequency s21_db s11_db nf_db", comments="")
+    save_curves(setting, core, c1, c3, model_nf)
+
+    # low gain
+    low_measured = sparams.network(setting.folder / SMALL_SIGNAL["low"][0])
+    _, low_s21 = amplifier.s_parameters(low_core)
+    low_model_s21 = wrdata.db20(at_tone(low_s21, low_core.frequency))
+    low_transistor_s21 = wrdata.db20(sparams.at(low_measured, 1, 0, TONE))
+    low_nf = amplifier.noise_figure_db(low_core)
+    low_frequency, low_transistor_nf = noise.read(setting.folder / SMALL_SIGNAL["low"][1])
+    low_c1, low_c3 = distortion.third_order(low_core, transfer_gains(setting, fixtures, "low"), TONE, SPACING)
+    save_curves(setting, low_core, low_c1, low_c3, low_nf, "_low")
 
     bench.report({
         "code": code,
@@ -219,6 +248,13 @@ def main():
         "cal_residual_ohm": left["residual_ohm"],
         "wake_ns": wake_time(core, voltages, gains),
         "iip3_dbm": distortion.iip3_dbm(c1, c3),
+        "s21_low_model_db": low_model_s21,
+        "s21_low_transistors_db": low_transistor_s21,
+        "s21_low_error_db": abs(low_model_s21 - low_transistor_s21),
+        "nf_low_1g_db": float(np.interp(TONE, low_core.frequency, low_nf)),
+        "nf_low_1g_transistor_db": noise.at(low_frequency, low_transistor_nf, TONE),
+        "nf_low_max_db": noise.worst_in_band(low_core.frequency, low_nf, *lna.BAND),
+        "iip3_low_dbm": distortion.iip3_dbm(low_c1, low_c3),
     })
 
 

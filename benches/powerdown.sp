@@ -20,6 +20,10 @@ xreset reset_source 0 0 driver driver rst_n sky130_fd_sc_hd__buf_2
 vstart start_source 0 0
 xstart start_source 0 0 driver driver cal_start sky130_fd_sc_hd__buf_2
 
+* high gain
+vgain gain_source 0 0
+xgain gain_source 0 0 driver driver gain_low sky130_fd_sc_hd__buf_2
+
 * en low in the starting long-sleep state, high for the calibration, sleep from 1.55 us
 venable enable_source 0 pwl(0 0 10n 0 11n {vdd} 1550n {vdd} 1551n 0)
 xenable enable_source 0 0 driver driver en sky130_fd_sc_hd__buf_2
@@ -29,7 +33,7 @@ rsource port_in 0 50
 cblock_in port_in rf_in 100p
 cpad_in rf_in 0 100f
 
-xdut rf_in rf_out vdda vccd 0 clk rst_n en cal_start cal_done code0 code1 code2 code3 code4 tabard_lna
+xdut rf_in rf_out vdda vccd 0 clk rst_n en cal_start gain_low cal_done code0 code1 code2 code3 code4 tabard_lna
 
 cpad_out rf_out 0 100f
 cblock_out rf_out port_out 100p

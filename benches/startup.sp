@@ -14,10 +14,10 @@ venable enable_source 0 pwl(0 0 10n 0 20n {vdd} 1000n {vdd} 1001n 0 1500n 0 1501
 xenable enable_source 0 0 driver driver en sky130_fd_sc_hd__buf_2
 xreceive en 0 0 vccd vccd en_buffered sky130_fd_sc_hd__buf_2
 
-xbias vdda 0 en_buffered vb_cg vb_cas vb_cs vb_sf vb_sink vbp lna_bias
+xbias vdda 0 en_buffered 0 vb_cg vb_cas vb_cs vb_sf vb_sink vbp vb_cgh vb_sink2 lna_bias
 
-* next stages: the core, the DAC at the reset code and the idle replica
-xcore rf_in rf_out vdda 0 vb_cg vb_cas vb_cs vb_sf vb_sink vg_src lna_core
+* next stages in high gain: the core, the DAC at the reset code and the idle replica
+xcore rf_in rf_out vdda 0 vb_cg vb_cas vb_cs vb_sf vb_sink vg_src vb_cgh vb_sink2 lna_core
 xdac vdda 0 en_buffered vbp 0 0 0 0 en_buffered vg_src cal_dac
 xreplica vdda 0 0 0 0 vb_cg vg_src live held cal_replica
 rsource port_in 0 50

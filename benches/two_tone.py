@@ -1,4 +1,5 @@
-"""two_tone bench: third-order intercept at 1 GHz on transistors, two tones of equal power at the calibrated code."""
+"""two_tone bench: third-order intercept at 1 GHz on transistors in both gain modes, two tones of equal power at the
+code calibrated in high gain."""
 
 import sys
 from pathlib import Path
@@ -34,12 +35,13 @@ def main():
     code = lna.calibration(setting, bench.netlist(setting, bench.logic_model(setting)))["code"]
     held = (bench.ROOT / "rtl/cal_sar_held.spice").read_text()
     values = {"code": code}
-    for power in POWERS_DBM:
+    runs = [(mode, power) for mode in ("high", "low") for power in POWERS_DBM]
+    for mode, power in runs:
         amplitude = float(distortion.dbm_to_amplitude(power, SOURCE_OHMS))
-        label = f"{abs(power):.0f}"
+        label = f"{mode}_{abs(power):.0f}"
         bits = " ".join(f"held_code{bit}={(code >> bit) & 1}" for bit in range(5))
         deck = f"""{bench.netlist(setting, held)}
-.param {bits} held_replica=0
+.param {bits} held_replica=0 held_low_gain={1 if mode == 'low' else 0}
 {bench.sources(reset="{vdd}", enable="{vdd}", start="0")}
 vtone1 tone1 0 sin(0 {amplitude:.6g} {TONES[0]:.6g})
 vtone2 tone2 tone1 sin(0 {amplitude:.6g} {TONES[1]:.6g})

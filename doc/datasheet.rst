@@ -6,7 +6,8 @@ common-gate stage sets a 50 ohm input match, and a cascoded common-source stage 
 common-gate device's channel noise and cancels it at the output while it adds the signal. A source-follower
 combiner drives a 50 ohm load. At power-on a calibration trims the common-gate bias current so that the input
 resistance follows an on-chip res_high_po reference, and the code is kept through power-down, so the amplifier
-wakes into specification within 200 ns without calibrating again.
+wakes into specification within 200 ns without calibrating again. A low-gain mode for strong blockers, selected by
+gain_low, lowers the gain by 13 to 16 dB at the same code and raises the input compression point.
 
 Block diagram
 -------------
@@ -29,11 +30,14 @@ Block diagram
                           R_b2 (vb_sink)   |
                                           vss
 
-    lna_bias        constant-gm reference, core biases, weak-inversion leg for vb_cg and vb_sf, clamps
+    M_cg and M_sink are each two parts on their own gate biases (vb_cgh and vb_sink2 for the second parts)
+
+    lna_bias        constant-gm reference, core biases, weak-inversion leg for vb_cg and vb_sf, clamps for
+                    power-down and for low gain
     cal_dac         5-bit current DAC on vbp, code[4:0] -> vg_src (I_cg = 20 I_dac)
     cal_replica     copy of M_cg on vg_src at a quarter of its current density, R_ref, hold capacitor
     cal_comparator  StrongARM latch behind two auto-zeroed preamplifier stages
-    cal_sar         clock gate, successive-approximation search, two code banks and a select flop
+    cal_sar         clock gate, successive-approximation search, two code banks and a select flop, gain mode
 
 Pins
 ----
@@ -81,6 +85,10 @@ Pins
      - in
      - vccd CMOS
      - a rising edge while en is high requests a new calibration
+   * - gain_low
+     - in
+     - vccd CMOS
+     - high selects low gain; taken 25 to 75 ns after a change, held while a calibration is wanted or running
    * - cal_done
      - out
      - vccd CMOS
@@ -304,11 +312,16 @@ a new one. The search tries each bit from code4 down, in four clock phases: the 
 sink current steps, the comparator is clocked, and the bit is kept or cleared. The result is built in the spare
 code bank and committed by one select flop, so a low level of en at any time, even at the commit edge, leaves
 either the previous or the new code, marked valid. A calibration takes 26.4 cycles of the 20 MHz clock from the
-release of rst_n (1.32 us).
+release of rst_n (1.32 us). The gain mode register is described under gain modes below. Its pin passes one flop on
+the falling clock edge before the register, which leaves half a cycle for a metastable sample to resolve, and the
+register drives only the analog bias.
 
 The logic bench (benches/logic.py) runs the same self-checking testbench in Icarus Verilog and in Verilator: all
 32 target codes, cal_start while busy, en falling at offsets around the commit edge, en glitches during each bit,
-the clock stopped high and low, and reset while calibrating. A reset test in Icarus fails on any unknown output.
+the clock stopped high and low, reset while calibrating, and gain_low changing at 57 points of a search (settle,
+each phase of each bit, the final cycles and around the commit edge), while idle, in sleep and at reset. Its model
+of the replica moves the balance by six codes if the mode changes during a search, so logic that let it change
+would end on a wrong code. A reset test in Icarus fails on any unknown output.
 The flow bench (benches/flow.py) takes cal_sar through the stock OpenROAD flow on sky130_fd_sc_hd and times the
 routed block at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate. The routed netlist, resimulated once in the lna
 bench at tt, found the same code as the RTL (routed logic note).
@@ -350,6 +363,39 @@ starts once en is high. cal_done rises when the code is valid. en low powers the
 lna_bias and keeps the code in cal_sar, which draws only leakage while the clock runs. en high wakes the amplifier,
 which is within 1 dB of its final gain in 200 ns or less at every corner without calibrating again. A new
 calibration is requested by a rising edge of cal_start while en is high, and rst_n low clears the stored codes.
+
+Gain modes
+----------
+
+gain_low high selects low gain, which is meant for strong blockers. cal_sar samples the pin on the falling edge
+of its clock and loads its mode register on the next rising edge, so the analog follows a change 25 to 75 ns
+later. The mode holds while a calibration is wanted or running, and a change then is applied at the first clock
+edge after cal_done, because the supply step of a mode change (about 7 mA) would move the replica by more than one
+code during a comparison. rst_n resets the mode to high gain, so the power-on calibration always runs in high gain,
+and the code found there serves both modes. In power-down the mode is kept and the pin is ignored; it is taken
+within two clock edges of the wake, after the amplifier has woken in the mode it had.
+
+In low gain lna_bias turns three groups of devices off through their own gate biases, with no switch in the signal
+path: the common-source path (vb_cs and vb_cas at vss), the half of M_cg on vb_cgh, and the 24 fingers of M_sink
+on vb_sink2. The replicas raise vb_cg, so that x keeps its level while the other half of M_cg carries all of I_cg,
+and vb_sink, so that the remaining 8 fingers of M_sink carry 4.4 mA. The input resistance rises to about 75 ohm
+while the capacitance of M_cs leaves x, so S11 stays below -10 dB at the calibrated code. The gain falls by the
+common-source path's share (about 6 dB), by the lower gm of M_cg's half (about 2 dB) and by the lower gm of
+M_sink's 8 fingers (about 7 dB). Both of the last two run at a larger V_ov than in high gain, which widens the
+linear range where low gain compresses, in M_cg and in the sink. The noise is no longer cancelled, so the noise
+figure in low gain is about 8 to 13 dB. The gain step note records the attempts behind these choices.
+
+.. include:: datasheet_modes.rst
+   :start-after: Do not edit.
+
+.. figure:: datasheet/gain_modes.png
+
+   S21 and noise figure in both modes at the code calibrated in high gain, at the four corners (gain_mode bench).
+
+.. figure:: datasheet/gain_switch.png
+
+   Gain at 1 GHz after each edge of gain_low, with the logic acting and each edge 2 ns after a falling clock edge,
+   the latest phase that cal_sar allows (gain_switch bench).
 
 Rows not met and known limitations
 ----------------------------------

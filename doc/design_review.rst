@@ -364,3 +364,82 @@ in the CI run named by the datasheet's results table and by `make crossings` on 
      - not made in this change. Larger replicas for the combiner and M_cs would cut the spread at the cost of
        bias current; the spread is given in the datasheet.
      - the 80 samples of the lna bench in each sign-off run (s21_min_db and nf_max_db of every sample)
+
+Gain step
+---------
+
+The plan of the gain step was read twice before circuit work. G1 to G3 came from a reading of the first plan
+against the requirements and a clean-clone run of the noise-figure redesign. The changed plan (the common-source
+path, half of M_cg and three quarters of M_sink turned off through their own gate biases, the mode held by cal_sar
+during a search) was then given with the requirements to one reviewer who had no part in it, who worked cases by
+hand and with single-device operating points of the kit's models. G4 to G7 are from that review. G8 came from the
+stepped-power runs of the plan on a scratch copy, before the design was fixed. The runs in the last column are those
+of the sign-off run named by the datasheet's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The first plan asked for a low-gain IIP3 of +5 dBm on the model. With the common-gate stage unchanged,
+       M_cg cuts off near v_x = I_cg R_in, 96 mV at tt (about -10 dBm of one tone), in either mode, and the
+       model's series does not see cut-off.
+     - high
+     - a row on the input compression point on transistors, 5 dB above high gain; half of M_cg off in low gain,
+       so the other half runs at a larger V_ov.
+     - gain_mode bench, p1db_low_gain at every corner; two tones at tt in both modes (`make iip3-check`)
+   * - G2
+     - The common-source path turned off gives 5.0 to 7.2 dB of step at the measured path ratios, short of 10 dB.
+     - high
+     - the rest of the step from half of M_cg and 24 of M_sink's 32 fingers off (G8).
+     - gain_mode bench, gain_step at every corner
+   * - G3
+     - A mode change during a comparison steps the supply by about 6 mA, which moves the replica by more than
+       one code (0.37 mV), and a wrong early bit can leave the code 16 steps off.
+     - medium
+     - cal_sar holds the mode while a calibration is wanted or running and applies a change after cal_done.
+     - logic bench, gain_low at 57 points of a search against a replica model that moves six codes on a change;
+       gain_switch bench
+   * - G4
+     - A pfet pass device joining vb_sink2 to vb_sink (0.67 to 0.83 V) stays in weak inversion: 293 kohm at tt and
+       12 Mohm at slow_cold, so vb_sink2 would take 4 us at tt and 200 us at slow_cold to come back, and 24
+       fingers of M_sink would stay off after a switch to high gain.
+     - high
+     - no switch in series with a bias net. vb_sink2 has its own sink leg, and a clamp turns it off.
+     - gain_switch bench, low to high at every corner
+   * - G5
+     - With three flops between the pin and the analog, a change just after a clock edge reaches the bias 150 ns
+       later, which leaves about 50 ns to restart the common-source path (about 57 ns by hand at tt).
+     - high
+     - the pin passes one flop on the falling edge and the mode register loads on the next rising edge, 25 to
+       75 ns; the bench puts each edge 2 ns after a falling clock edge, the worst phase.
+     - gain_switch bench at every corner
+   * - G6
+     - The pass device on vb_cgh shares 1.3 pF of charge with vb_cg when it closes. vb_cg falls toward 0.75 V,
+       M_cg is cut off and M_src pulls x down at about 16 mV/ns until xpcg has restored 1.85 pC (about 19 ns).
+     - medium
+     - vb_cgh has its own leg, a copy of vb_cg's, and a clamp. The second finger of vb_cg's replica sits on
+       vb_cgh, so vb_cg rises in low gain by the extra V_GS of M_cg's half and x holds.
+     - gain_switch bench; gain_mode bench, sat_src_low_mv and sat_cg_low_mv
+   * - G7
+     - The sink replica is one 4 um finger. Split 1 to 3 in narrow fingers it needs 30 to 42 mV more gate
+       voltage at the same density, which sets the combiner 34 to 40% high; as four 4 um fingers it needs 300 uA
+       more in high gain, which breaks the power row by 0.03 mW.
+     - medium
+     - the finger is kept, and in low gain only 450 uA more is switched into it below its drain resistor.
+     - power row at tt; gain_mode bench, power_high_mw and power_low_mw
+   * - G8
+     - Found in the stepped-power runs of the plan, not by the reviewer. With the common-source path off M_sf's gate
+       is still, and M_sink must drive rf_out alone against the follower's 1/gm_sf, so two thirds of its signal
+       current is lost in M_sf and it reaches its bias at about -18 dBm. Low gain then compressed 2.9 dB below
+       high gain at tt, and less combiner current, as the first plan had it, would lower it further.
+     - high
+     - 8 of M_sink's fingers carry the combiner current in low gain, at 4.4 mA, so gm_sink falls while the
+       current that sets the swing rises. Eight variants are in the gain step note; none met the compression row
+       at slow_cold.
+     - gain_mode bench, p1db_low_gain at every corner

@@ -1,5 +1,5 @@
 * lna_bias
-.subckt lna_bias vdda vss en vb_cg vb_cas vb_cs vb_sf vb_sink vbp
+.subckt lna_bias vdda vss en low_gain vb_cg vb_cas vb_cs vb_sf vb_sink vbp vb_cgh vb_sink2
 
 * enable inverter
 * minimum devices, the load is five clamp gates and two start-up gates
@@ -53,7 +53,10 @@ xcq vdda vbf sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * 100 uA for two fingers of m_cg
 xpcg vb_cg vbf vdda vdda sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 * two fingers of m_cg, to slew the vb_cg load in 30 ns
-xrepcg vb_cg vb_cg xlevel vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* The second finger's gate is vb_cgh, so in low gain the first carries all 100 uA, vb_cg rises by the
+* extra V_GS of m_cg's on half, and x keeps its level.
+xrepcg vb_cg vb_cg xlevel vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrepcgh vb_cg vb_cgh xlevel vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 6.9 kohm sets the replica source. Node x sits about 110 mV lower, at 0.62 V at tt (0.64 V at
 * slow_hot, 0.45 V at slow_cold, 0.79 V at fast_hot), where m_src and the vb_cg source share the headroom.
 xrx xlevel vss vss sky130_fd_pr__res_high_po w=2.85 l=59
@@ -104,5 +107,44 @@ xoffcas vb_cas en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xoffcs vb_cs en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffsf vb_sf en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffsink vb_sink en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gain mode
+* Every bias that the mode turns off has its own source and a clamp, with no switch in series with a
+* bias net, so the sources restart in tens of nanoseconds when the clamp lets go.
+xgain_p gain_n low_gain vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgain_n gain_n low_gain vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* vb_cgh, m_cg's second half
+* a copy of the vb_cg leg, so vb_cgh comes back from its clamp as fast as vb_cg wakes
+xpcgh vb_cgh vbf vdda vdda sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+xrepcgh2 vb_cgh vb_cgh xlevelh vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.18 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrxh xlevelh vss vss sky130_fd_pr__res_high_po w=2.85 l=59
+* 1.25 pF, as on vb_cg, for the gate noise of half of m_cg
+xccgh vb_cgh vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* vb_sink2, m_sink's 24 fingers
+* a copy of the sink leg, 100 uA into one finger
+xpsink2 vb_sink2 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=18.13 l=0.5 nf=4 ad=2.629 as=3.944 pd=19.29 ps=28.94
+xrdsink2 vb_sink2 sinkdrain2 vss sky130_fd_pr__res_high_po w=1.41 l=13.4
+xrepsink2 sinkdrain2 vb_sink2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcsink2 vb_sink2 vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* sink boost
+* In low gain 450 uA more enters the sink replica below its drain resistor, so one finger at 550 uA sets
+* the 8 fingers of m_sink on vb_sink at 4.4 mA. The common-source path's 7.8 mA is off then, and the
+* extra current in the combiner raises the input compression point of low gain by about 1.5 dB.
+xpsinkl sinkboost vbp vdda vdda sky130_fd_pr__pfet_01v8 w=81.6 l=0.5 nf=18 ad=11.83 as=13.05 pd=86.8 ps=95.5
+xsinksw sinkdrain gain_n sinkboost vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* low-gain clamps
+* 4 um, so the sources' currents leave the clamped nets near vss
+xlowcgh vb_cgh low_gain vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlowcas vb_cas low_gain vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlowcs vb_cs low_gain vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlowsink2 vb_sink2 low_gain vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* power-down clamps of the mode's sources
+xoffcgh vb_cgh en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffsink2 vb_sink2 en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends lna_bias

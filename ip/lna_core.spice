@@ -1,5 +1,5 @@
 * lna_core
-.subckt lna_core rf_in rf_out vdda vss vb_cg vb_cas vb_cs vb_sf vb_sink vg_src
+.subckt lna_core rf_in rf_out vdda vss vb_cg vb_cas vb_cs vb_sf vb_sink vg_src vb_cgh vb_sink2
 
 * capacitance at rf_in
 * board pad 100 fF, the cs branch through c_cs, m_cg's source, m_src's drain and the wiring.
@@ -9,7 +9,10 @@
 * common-gate input
 * lvt at l = 0.18: less c_gs at x than at 0.25 and less V_GS, so its bias source stays saturated at slow_hot.
 * At 0.15 the larger gds let y's load pull the real part of the input down at 2.5 GHz.
-xmcg y vb_cg rf_in vss sky130_fd_pr__nfet_01v8_lvt w=112 l=0.18 nf=28 ad=16.24 as=17.4 pd=120.12 ps=128.7
+* Two halves of 14 fingers on their own gate biases. In low gain vb_cgh is held at vss, so xmcg carries
+* all of I_cg at twice the density, with about 1.4 times the V_ov and two thirds of the gm.
+xmcg y vb_cg rf_in vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.18 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
+xmcgh y vb_cgh rf_in vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.18 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
 * r_cg 294 ohm, two strips of the r_cs unit type
 xrcg1 vdda y vss sky130_fd_pr__res_high_po w=5.73 l=9.1
 xrcg2 vdda y vss sky130_fd_pr__res_high_po w=5.73 l=9.1
@@ -53,10 +56,17 @@ xrcs5 vdda z vss sky130_fd_pr__res_high_po w=5.73 l=6.35
 xcsf z gsf sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xrb3 vb_sf gsf vss sky130_fd_pr__res_high_po w=1.41 l=53
 xmsf vdda gsf rf_out vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
-* 1.5 pF and 8.3 kohm, 12.5 ns
-xcsk y gsk sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-xrb2 vb_sink gsk vss sky130_fd_pr__res_high_po w=1.41 l=35
-* 32 to 24 fingers, near the 36 to 26 of the nfet_01v8 combiner that set alpha = gm_sink / gm_sf
-xmsink rf_out gsk vss vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
+* m_sink in two parts, 8 and 24 fingers, each with its share of the 1.5 pF coupling and 12 ns.
+* The bias resistors are 0.69 um strips, short enough to stand beside their capacitors, because every fF of
+* wiring on gsk costs about 0.006 dB of S21.
+* In low gain vb_sink2 is held at vss and the 8 fingers carry the whole combiner current, so gm_sink
+* falls to about a third while the current that sets rf_out's swing stays.
+xcsk y gsk sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xrb2 vb_sink gsk vss sky130_fd_pr__res_high_po w=0.69 l=68
+xcsk2 y gsk2 sky130_fd_pr__cap_mim_m3_1 w=23.7 l=23.7
+xrb2b vb_sink2 gsk2 vss sky130_fd_pr__res_high_po w=0.69 l=22.4
+* 32 to 24 fingers in all, near the 36 to 26 of the nfet_01v8 combiner that set alpha = gm_sink / gm_sf
+xmsink rf_out gsk vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmsink2 rf_out gsk2 vss vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 
 .ends lna_core

@@ -6,21 +6,25 @@ import gdstk
 
 # device table: a resize is an edit here
 DEVICES = {
-    "m_cg": {"model": "nfet_01v8_lvt", "fingers": 28, "finger_width": 4.0, "length": 0.18},
+    "m_cg": {"model": "nfet_01v8_lvt", "fingers": 14, "finger_width": 4.0, "length": 0.18},
+    "m_cgh": {"model": "nfet_01v8_lvt", "fingers": 14, "finger_width": 4.0, "length": 0.18},
     "m_src": {"model": "nfet_01v8", "fingers": 40, "finger_width": 1.6, "length": 0.5},
     "m_cs": {"model": "nfet_01v8_lvt", "fingers": 64, "finger_width": 4.0, "length": 0.15},
     "m_cas": {"model": "nfet_01v8", "fingers": 64, "finger_width": 4.0, "length": 0.15},
     "m_sf": {"model": "nfet_01v8_lvt", "fingers": 24, "finger_width": 4.0, "length": 0.15},
-    "m_sink": {"model": "nfet_01v8_lvt", "fingers": 32, "finger_width": 4.0, "length": 0.15},
+    "m_sink": {"model": "nfet_01v8_lvt", "fingers": 8, "finger_width": 4.0, "length": 0.15},
+    "m_sink2": {"model": "nfet_01v8_lvt", "fingers": 24, "finger_width": 4.0, "length": 0.15},
     "r_cg": {"strips": 2, "width": 5.73, "length": 9.1},
     "r_cs": {"strips": 5, "width": 5.73, "length": 6.35},
     "r_deg": {"strips": 10, "width": 5.73, "length": 20.9},
     "r_b1": {"strips": 1, "width": 1.41, "length": 12.6},
-    "r_b2": {"strips": 1, "width": 1.41, "length": 35},
+    "r_b2": {"strips": 1, "width": 0.69, "length": 68},
+    "r_b2b": {"strips": 1, "width": 0.69, "length": 22.4},
     "r_b3": {"strips": 1, "width": 1.41, "length": 53},
     "c_cs": {"width": 44.6, "length": 44.6},
     "c_sf": {"width": 22.4, "length": 22.4},
-    "c_sk": {"width": 27.4, "length": 27.4},
+    "c_sk": {"width": 13.7, "length": 13.7},
+    "c_sk2": {"width": 23.7, "length": 23.7},
 }
 DUMMIES = 2
 
@@ -116,13 +120,16 @@ class Drawing:
 
 # finger row
 
-def mos_row(d, x0, y0, spec, dummies=DUMMIES, bus=None, reach=1.0):
+def mos_row(d, x0, y0, spec, dummies=DUMMIES, bus=None, reach=1.0, groups=None):
     """one finger row, sources at both ends; met2 buses over the diffusion, source below, drain above
 
     bus is the height of each met2 bus at the ends of the strips; None splits the strips in two halves.
     reach is the part of each strip, from its own bus, that gets met1 over the li.
+    groups splits the gate bar into runs of adjacent fingers, one device each.
     """
     length, width, fingers = spec["length"], spec["finger_width"], spec["fingers"]
+    groups = groups or [fingers]
+    assert sum(groups) == fingers
     pitch = snap(length + 0.33)
     gates = fingers + 2 * dummies
     x1 = x0 + gates * pitch + 0.29
@@ -133,19 +140,24 @@ def mos_row(d, x0, y0, spec, dummies=DUMMIES, bus=None, reach=1.0):
     if spec["model"].endswith("lvt"):
         d.rect("lvtn", grow(outline, 0.2))
 
-    # gates, active ones joined by a poly bar above
+    # gates, active ones joined by a poly bar above, one for each group
     for i in range(gates):
         gx = x0 + 0.31 + i * pitch
         active = dummies <= i < dummies + fingers
         d.box("poly", gx, y0 - (0.13 if active else 0.3), gx + length, y1 + (0.3 if active else 0.13))
-    first = x0 + 0.31 + dummies * pitch
-    last = first + (fingers - 1) * pitch + length
-    bar = d.box("poly", first, y1 + 0.3, last, y1 + 0.67)
-    d.rect("npc", bar)
-    d.cuts("licon", bar, 0.17, 0.34, 0.1, 0.1)
-    d.box("li", first, y1 + 0.32, last, y1 + 0.65)
-    d.cuts("mcon", (first, y1 + 0.32, last, y1 + 0.65), 0.17, 0.36, 0.065, 0.08)
-    gate = d.box("m1", first, y1 + 0.34, last, y1 + 0.95)
+    gates_m1 = []
+    start = dummies
+    for count in groups:
+        first = x0 + 0.31 + start * pitch
+        last = first + (count - 1) * pitch + length
+        bar = d.box("poly", first, y1 + 0.3, last, y1 + 0.67)
+        d.rect("npc", bar)
+        d.cuts("licon", bar, 0.17, 0.34, 0.1, 0.1)
+        d.box("li", first, y1 + 0.32, last, y1 + 0.65)
+        d.cuts("mcon", (first, y1 + 0.32, last, y1 + 0.65), 0.17, 0.36, 0.065, 0.08)
+        gates_m1.append(d.box("m1", first, y1 + 0.34, last, y1 + 0.95))
+        start += count
+    gate = union(*gates_m1)
 
     # dummy gates tied to the end sources below the row
     ends = [(x0 + 0.31 - 0.25, x0 + 0.31 + (dummies - 1) * pitch + length, range(0, dummies + 1)),
@@ -189,7 +201,20 @@ def mos_row(d, x0, y0, spec, dummies=DUMMIES, bus=None, reach=1.0):
         d.cuts("via", (c - 0.13, own[1], c + 0.13, own[3]), 0.15, 0.32, 0.055, 0.09)
     d.rect("m2", lower)
     d.rect("m2", upper)
-    return {"source": lower, "drain": upper, "gate": gate, "outline": outline, "x1": x1, "y1": y1}
+    return {"source": lower, "drain": upper, "gate": gate, "gates": gates_m1, "outline": outline, "x1": x1, "y1": y1}
+
+
+def joined(*specs):
+    """the spec of one finger row for devices that differ only in fingers, and its groups"""
+    rest = [{k: v for k, v in spec.items() if k != "fingers"} for spec in specs]
+    assert all(r == rest[0] for r in rest)
+    groups = [spec["fingers"] for spec in specs]
+    return dict(specs[0], fingers=sum(groups)), groups
+
+
+def gate_end(spec, dummies=DUMMIES):
+    """right end of a row's last active gate, from the row's x0"""
+    return 0.31 + (dummies + spec["fingers"] - 1) * snap(spec["length"] + 0.33) + spec["length"]
 
 
 def landing(bus):
@@ -245,7 +270,8 @@ def res_row(d, x0, y0, spec, lengths=None):
             pair.append(d.rect("m1", grow(li, -0.04)))
         heads.append(pair)
     outline = (x0, y0, x0 + (len(lengths) - 1) * pitch + width, top)
-    d.rect("rpm", grow(outline, 0.2))
+    # rpm is at least 1.27 wide (rpm.1a), more than a 0.69 strip and its margins
+    d.rect("rpm", grow(outline, max(0.2, (1.27 - (outline[2] - outline[0])) / 2), 0.2))
     d.rect("psdm", grow(outline, 0.775))
     return heads, outline
 
@@ -296,8 +322,7 @@ def build(name):
     band1 = band0 + 6.0
 
     # column sizes
-    def row_width(key):
-        s = dev[key]
+    def row_width(s):
         return (s["fingers"] + 2 * DUMMIES) * snap(s["length"] + 0.33) + 0.29
 
     def row_height(key):
@@ -310,7 +335,7 @@ def build(name):
     deg = dev["r_deg"]
     deg_height = deg["length"] + 4.16 + 2 * 0.48 + 2 * RING
     right_low = band1 + row_height("m_sink") + 0.6 + 2 * RING + 2.0 + ext + 0.2
-    right_top = right_low + max(dev["c_sk"]["length"], dev["c_sf"]["length"]) + 0.4
+    right_top = right_low + max(dev[key]["length"] for key in ("c_sk", "c_sk2", "c_sf")) + 0.4
     column_top = max(band1 + cs_height, band1 + cg_height + deg_height + 1.0, right_top + 1.0) + 1.0
 
     # cs column, cascode above, top aligned under the buses
@@ -323,11 +348,12 @@ def build(name):
 
     # cg column: m_cg over m_src over r_deg
     x_cg = cs_ring["outer"][2] + 3.0
-    cg_width = max(row_width("m_cg"), row_width("m_src"), deg["strips"] * (deg["width"] + 0.48) - 0.48 + 0.96)
+    cg_spec, cg_groups = joined(dev["m_cg"], dev["m_cgh"])
+    cg_width = max(row_width(cg_spec), row_width(dev["m_src"]), deg["strips"] * (deg["width"] + 0.48) - 0.48 + 0.96)
     y_cg = cs_ring_top - RING - 0.3 - 1.0 - dev["m_cg"]["finger_width"]
     y_src = y_cg - gap - dev["m_src"]["finger_width"]
     # m_cg keeps full strips: its x to y wiring, across a non-inverting stage, helps the input match
-    m_cg = mos_row(d, snap(x_cg), y_cg, dev["m_cg"])
+    m_cg = mos_row(d, snap(x_cg), y_cg, cg_spec, groups=cg_groups)
     m_src = mos_row(d, snap(x_cg), y_src, dev["m_src"], bus=0.6, reach=0.6)
     cg_ring = ring(d, grow(union(m_cg["outline"], m_src["outline"], (x_cg, y_src, x_cg + cg_width, y_src)), 0.3))
     deg_top = cg_ring["outer"][1] - 1.5
@@ -350,22 +376,35 @@ def build(name):
     # vdda band over the top heads, met3 and met4
     vdda_band = (array_ring["outer"][0], heads[0][1][1], None, array_ring["outer"][3] + 3.0)
 
-    # right block: m_sink and m_sf side by side, their coupling caps above
-    x_right = cg_ring["outer"][2] + 3.0
-    rb = dev["r_b2"]
-    rb2_x = x_right + RING + 0.48
-    csk_x = rb2_x + rb["width"] + 0.48 + RING + 2.0
-    c_sk = mim(d, csk_x, right_low, dev["c_sk"], ("bottom", ext))
-    csf_x = c_sk["bottom"][2] + 2.0
+    # right block: m_sink and m_sf side by side, their coupling caps above, c_sk and c_sk2 with tops in line
+    # Each sink bias strip stands beside its cap, gate end at the corner of the bottom plate.
+    rb2, rb2b = dev["r_b2"], dev["r_b2b"]
+    # 0.65 between rings keeps their psdm 0.38 apart
+    rb2_x = max(cg_ring["outer"][2], deg_ring["outer"][2]) + 0.65 + RING + 0.48
+    x_right = rb2_x + rb2["width"] + 0.48 + RING + 0.3
+    sink_top = right_low + max(dev["c_sk"]["length"], dev["c_sk2"]["length"])
+    c_sk = mim(d, x_right, sink_top - dev["c_sk"]["length"], dev["c_sk"], ("bottom", ext))
+    c_sk2 = mim(d, c_sk["bottom"][2] + 2.0, sink_top - dev["c_sk2"]["length"], dev["c_sk2"], ("bottom", ext))
+    rb2b_x = c_sk2["bottom"][2] + 1.0 + RING + 0.48
+    csf_x = rb2b_x + rb2b["width"] + 0.48 + RING + 2.0
     c_sf = mim(d, csf_x + 0.2, right_low, dev["c_sf"], ("bottom", ext))
     y_pair = band1 + RING + 0.3 + 0.8 + 0.5
-    m_sink = mos_row(d, snap(csk_x), y_pair, dev["m_sink"])
-    m_sf = mos_row(d, snap(m_sink["x1"] + 3.0), y_pair, dev["m_sf"])
-    assert dev["m_sink"]["finger_width"] == dev["m_sf"]["finger_width"]
+    # each row ends its gate 2.2 um into the bottom plate above, where the riser of its last gate goes up
+    sink_spec, sink_groups = joined(dev["m_sink"], dev["m_sink2"])
+    m_sink = mos_row(d, snap(c_sk2["bottom"][0] + 2.2 - gate_end(sink_spec)), y_pair, sink_spec, groups=sink_groups)
+    m_sf = mos_row(d, snap(c_sf["bottom"][0] + 2.2 - gate_end(dev["m_sf"])), y_pair, dev["m_sf"])
+    assert m_sf["outline"][0] > m_sink["outline"][2] + 1.0
+    assert sink_spec["finger_width"] == dev["m_sf"]["finger_width"]
     pair_ring = ring(d, grow(union(m_sink["outline"], m_sf["outline"]), 0.3))
 
-    rb2_heads, rb2_outline = res_row(d, rb2_x, right_low - ext, rb)
+    # r_b2 is longer than the core is high over the band, so it hangs from c_sk down past the band
+    rb2_heads, rb2_outline = res_row(d, rb2_x, c_sk["bottom"][1] + 1.0 - rb2["length"] - 2 * 2.08, rb2)
     rb2_ring = ring(d, grow(rb2_outline, 0.48))
+    assert rb2_ring["outer"][1] >= c_cs["bottom"][1]
+    assert rb2_ring["outer"][2] + 0.3 <= pair_ring["outer"][0]
+    rb2b_heads, rb2b_outline = res_row(d, rb2b_x, right_low - ext, rb2b)
+    rb2b_ring = ring(d, grow(rb2b_outline, 0.48))
+    assert rb2b_ring["outer"][1] > pair_ring["outer"][3]
     rb3_x = max(c_sf["bottom"][2], m_sf["outline"][2]) + 2.0 + RING + 0.48
     rb3_heads, rb3_outline = res_row(d, rb3_x, right_low - ext, dev["r_b3"])
     rb3_ring = ring(d, grow(rb3_outline, 0.48))
@@ -394,11 +433,13 @@ def build(name):
             d.box("m2", side[0], band1 - 0.5, side[2], side[3])
             d.box("m3", side[0], band1 - 0.5, side[2], side[3])
 
-    # other rings reach vss through met2 to the nearest band or ring
-    for r in (rb2_ring, rb3_ring):
-        side = r["bottom"]
-        d.stack(side, "m1", "m2")
-        d.box("m2", side[0], band1 - 0.5, side[0] + 1.0, side[3])
+    # other rings reach vss through met1 or met2 to the nearest band or ring
+    side = rb3_ring["bottom"]
+    d.stack(side, "m1", "m2")
+    d.box("m2", side[0], band1 - 0.5, side[0] + 1.0, side[3])
+    side = rb2_ring["right"]
+    d.stack((side[0], band0, side[2], band1), "m1", "m2")
+    d.box("m1", rb2b_ring["bottom"][0], pair_ring["top"][1], rb2b_ring["bottom"][0] + 1.0, rb2b_ring["bottom"][3])
     d.stack(rb1_ring["bottom"], "m1", "m2")
     reach = (rb1_ring["bottom"][0], band0, rb1_ring["bottom"][0] + 1.0, rb1_ring["bottom"][3])
     d.rect("m2", reach)
@@ -472,7 +513,7 @@ def build(name):
     d.stack(vdda_band, "m3", "m4")
     d.label("m4", "vdda", vdda_band)
 
-    # y bus: wide up to m_cg, narrow on to the top plate of c_sk
+    # y bus: wide up to m_cg, narrow on to the top plates of c_sk and c_sk2
     y_kinds = [heads[k][0] for k, kind in enumerate(order) if kind == "y"]
     y_left = min(h[0] for h in y_kinds) + 0.5
     # the bus left of the last y strip carries only the strips to its left
@@ -486,6 +527,7 @@ def build(name):
     d.box("m2", m_cg["gate"][2] - 1.0, y_bus[0], y_drop[2], y_drop[3])
     d.stack(y_drop, "m2", "m4")
     d.box("m4", y_drop[0], c_sk["top"][3] - 1.0, y_drop[2], y_drop[3])
+    d.box("m4", y_drop[0], c_sk["top"][3] - 1.0, c_sk2["top"][0] + 1.0, c_sk["top"][3] - 0.4)
 
     # z bus: met4 wide over the cs column, then on to the top plate of c_sf
     z_kinds = [heads[k][0] for k, kind in enumerate(order) if kind == "z"]
@@ -530,25 +572,32 @@ def build(name):
     d.box("m3", spine[0], spine[3] - 0.5, spine[2], vdda_band[1] + 0.5)
     d.box("m4", spine[0], spine[3] - 0.5, spine[2], vdda_band[1] + 0.5)
 
-    # sink and sf gates to their coupling caps and bias resistors
-    for row, cap, heads_b, at_left in ((m_sink, c_sk, rb2_heads, True), (m_sf, c_sf, rb3_heads, False)):
-        g = row["gate"]
-        zone = (g[0], g[1], g[0] + 2.0, g[3]) if at_left else (g[2] - 2.0, g[1], g[2], g[3])
+    # sink and sf gates up to their bottom plates
+    # Zones, risers and stubs stay narrow: each fF on a sink gate costs about 0.006 dB of S21 at 1 GHz.
+    for gate, cap, at_left in ((m_sink["gates"][0], c_sk, True), (m_sink["gates"][1], c_sk2, False),
+                               (m_sf["gate"], c_sf, False)):
+        zone = (gate[0], gate[1], gate[0] + 0.8, gate[3]) if at_left else (gate[2] - 0.8, gate[1], gate[2], gate[3])
         d.stack(zone, "m1", "m3")
-        d.box("m3", zone[0], zone[1], zone[2], cap["bottom"][1] + 0.5)
-        head = heads_b[0][0]
-        d.stack(head, "m1", "m3")
-        if at_left:
-            d.box("m3", head[0], head[1], cap["bottom"][0] + 0.5, head[1] + 1.0)
-        else:
-            d.box("m3", cap["bottom"][2] - 0.5, head[1], head[2], head[1] + 1.0)
+        d.box("m3", zone[0] + 0.1, zone[1], zone[2] - 0.1, cap["bottom"][1] + 0.5)
+
+    # bias strips to the nearest corner of their bottom plates
+    top = rb2_heads[0][1]
+    pad = d.stack((top[0], top[3] - 0.8, top[2], top[3]), "m1", "m3")
+    d.box("m3", pad[0], pad[1], c_sk["bottom"][0] + 0.5, pad[3])
+    for heads_b, cap in ((rb2b_heads, c_sk2), (rb3_heads, c_sf)):
+        bottom = heads_b[0][0]
+        pad = d.stack((bottom[0], bottom[1], bottom[2], bottom[1] + 0.8), "m1", "m3")
+        d.box("m3", cap["bottom"][2] - 0.5, pad[1], pad[2], pad[3])
 
     # port labels
-    d.label("m1", "vb_cg", m_cg["gate"])
+    cg_half, cgh_half = m_cg["gates"]
+    d.label("m1", "vb_cg", (cg_half[0], cg_half[1], cg_half[0] + 1.0, cg_half[3]))
+    d.label("m1", "vb_cgh", (cgh_half[2] - 1.0, cgh_half[1], cgh_half[2], cgh_half[3]))
     d.label("m1", "vb_cas", m_cas["gate"])
     d.label("m1", "vg_src", m_src["gate"])
     d.label("m1", "vb_cs", rb1_heads[0][1])
-    d.label("m1", "vb_sink", rb2_heads[0][1])
+    d.label("m1", "vb_sink", rb2_heads[0][0])
+    d.label("m1", "vb_sink2", rb2b_heads[0][1])
     d.label("m1", "vb_sf", rb3_heads[0][1])
     return d
 

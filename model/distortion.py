@@ -17,9 +17,11 @@ from . import lna
 # devices that distort, the nets of their channel (current from drain to source) and what controls them
 CONTROL = {
     "cg": ("y", "rf_in", ("rf_in", None)),
+    "cgh": ("y", "rf_in", ("rf_in", None)),
     "cs": ("d", None, ("gcs", None)),
     "sf": (None, "rf_out", ("gsf", "rf_out")),
     "sink": ("rf_out", None, ("gsk", None)),
+    "sink2": ("rf_out", None, ("gsk2", None)),
 }
 
 

@@ -10,9 +10,11 @@ output when the common-source path carries x to the output with the gain of y's 
 
     g_m,cs R_z w_z = w_y R_y / R_s
 
-with w_z and w_y the combiner's weights from z and from y (first_order below). The full model solves Kirchhoff's
-current law at every signal node with the measured admittances, so it keeps every capacitance and loading that
-these first-order terms leave out.
+with w_z and w_y the combiner's weights from z and from y (first_order below). M_cg and M_sink are each two
+parts whose conductances add, so g_m above is that of both halves of M_cg and w_y that of both parts of M_sink.
+In high gain each pair acts as one device; in low gain one half of M_cg, 24 of M_sink's 32 fingers and the
+common-source path are off. The full model solves Kirchhoff's current law at every signal node with the measured
+admittances, so it keeps every capacitance and loading that these first-order terms leave out.
 """
 
 from dataclasses import dataclass, field
@@ -48,8 +50,8 @@ def series(first, second):
     return first * second / (first + second)
 
 
-NODES = ("rf_in", "y", "gcs", "d", "z", "gsf", "gsk", "rf_out", "sdeg",
-         "vb_cg", "vb_cas", "vb_cs", "vb_sf", "vb_sink", "vg_src")
+NODES = ("rf_in", "y", "gcs", "d", "z", "gsf", "gsk", "gsk2", "rf_out", "sdeg",
+         "vb_cg", "vb_cas", "vb_cs", "vb_sf", "vb_sink", "vg_src", "vb_cgh", "vb_sink2")
 
 
 def solve(core, source=1.0, injected=None):
@@ -119,14 +121,15 @@ def first_order(core, frequency=1e9):
     """The terms of the equations above from the parts' real admittances at one frequency."""
     at = int(np.argmin(abs(core.frequency - frequency)))
     g = lambda part, a, b: float(core.y(part, a, b)[at].real)  # noqa: E731
-    cg = -g("cg", "y", "rf_in")
-    gds = g("cg", "y", "y")
-    load_y = g("r_cg", "y", "y") + g("r_b2", "gsk", "gsk")
+    cg = -g("cg", "y", "rf_in") - g("cgh", "y", "rf_in")
+    gds = g("cg", "y", "y") + g("cgh", "y", "y")
+    load_y = g("r_cg", "y", "y") + g("r_b2", "gsk", "gsk") + g("r_b2b", "gsk2", "gsk2")
     load_z = g("r_cs", "z", "z") + g("cas", "z", "z")
     r_y, r_z = 1 / (load_y + gds), 1 / load_z
-    output = g("sf", "rf_out", "rf_out") + g("sink", "rf_out", "rf_out") + 1 / SOURCE_OHMS
+    output = g("sf", "rf_out", "rf_out") + g("sink", "rf_out", "rf_out") + g("sink2", "rf_out", "rf_out") \
+        + 1 / SOURCE_OHMS
     weight_z = -g("sf", "rf_out", "gsf") / output
-    weight_y = g("sink", "rf_out", "gsk") / output
+    weight_y = (g("sink", "rf_out", "gsk") + g("sink2", "rf_out", "gsk2")) / output
     gm_cs = g("cs", "d", "gcs")
     r_in = (1 + gds / load_y) / cg
     return {

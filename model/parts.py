@@ -1,4 +1,9 @@
-"""The parts of lna_core, read from the netlist that a bench simulates, and their admittances."""
+"""The parts of lna_core, read from the netlist that a bench simulates, and their admittances.
+
+M_cg and M_sink are each two parts on gate biases of their own, so that the gain mode turns half of M_cg and
+24 of M_sink's 32 fingers off. Every part is measured alone at the bias of the mode, so the off halves show
+their off admittances and the same model serves both modes.
+"""
 
 import re
 from dataclasses import dataclass, field
@@ -8,16 +13,18 @@ import numpy as np
 # ac grounds of the core
 GROUNDS = {"vdda", "vss"}
 # bias nets, loaded by the bias blocks rather than held
-BIAS = ("vb_cg", "vb_cas", "vb_cs", "vb_sf", "vb_sink", "vg_src")
+BIAS = ("vb_cg", "vb_cas", "vb_cs", "vb_sf", "vb_sink", "vg_src", "vb_cgh", "vb_sink2")
 
 # signal devices by gate and channel nets
 DEVICES = {
     "cg": ("vb_cg", {"y", "rf_in"}, "y"),
+    "cgh": ("vb_cgh", {"y", "rf_in"}, "y"),
     "src": ("vg_src", {"rf_in", "sdeg"}, "rf_in"),
     "cs": ("gcs", {"d", "vss"}, "d"),
     "cas": ("vb_cas", {"z", "d"}, "z"),
     "sf": ("gsf", {"vdda", "rf_out"}, "vdda"),
     "sink": ("gsk", {"rf_out", "vss"}, "rf_out"),
+    "sink2": ("gsk2", {"rf_out", "vss"}, "rf_out"),
 }
 RESISTORS = {
     "r_cg": {"vdda", "y"},
@@ -25,12 +32,14 @@ RESISTORS = {
     "r_deg": {"sdeg", "vss"},
     "r_b1": {"vb_cs", "gcs"},
     "r_b2": {"vb_sink", "gsk"},
+    "r_b2b": {"vb_sink2", "gsk2"},
     "r_b3": {"vb_sf", "gsf"},
 }
 CAPACITORS = {
     "c_cs": {"rf_in", "gcs"},
     "c_sf": {"z", "gsf"},
     "c_sk": {"y", "gsk"},
+    "c_sk2": {"y", "gsk2"},
 }
 
 
@@ -130,19 +139,24 @@ def fixture(group, voltages):
     return lines
 
 
-def bias_fixture(voltages, code, vdd):
+def bias_fixture(voltages, code, vdd, low_gain=0):
     """Deck lines of lna_bias, cal_dac and the idle cal_replica, which load the core's bias nets.
 
-    Every bias net is held at its voltage in the amplifier, so the blocks sit at their own operating point.
+    Every bias net is held at its voltage in the amplifier, so the blocks sit at their own operating point; in
+    low gain (low_gain 1) the mode's clamps load the nets that they hold at vss.
     """
+    if low_gain not in (0, 1):
+        raise ValueError(f"the gain mode is 0 or 1, not {low_gain}")
     group = Group("bias", nets=list(BIAS))
     bits = " ".join(f"bias__code{bit}" for bit in range(5))
     lines = [
-        "xbias_blocks bias__vdda 0 bias__en bias__vb_cg bias__vb_cas bias__vb_cs bias__vb_sf bias__vb_sink bias__vbp lna_bias",
+        "xbias_blocks bias__vdda 0 bias__en bias__low_gain bias__vb_cg bias__vb_cas bias__vb_cs bias__vb_sf"
+        " bias__vb_sink bias__vbp bias__vb_cgh bias__vb_sink2 lna_bias",
         f"xbias_dac bias__vdda 0 bias__en bias__vbp {bits} bias__vg_src cal_dac",
         "xbias_replica bias__vdda 0 0 0 0 bias__vb_cg bias__vg_src bias__live bias__held cal_replica",
         f"vbias__vdda bias__vdda 0 dc {vdd:.9g}",
         f"vbias__en bias__en 0 dc {vdd:.9g}",
+        f"vbias__low_gain bias__low_gain 0 dc {vdd * low_gain:.9g}",
         *(f"vbias__code{bit} bias__code{bit} 0 dc {vdd * ((code >> bit) & 1):.9g}" for bit in range(5)),
         *(f"vbias__{net} bias__{net} 0 dc {voltages[net]:.9g} ac 0" for net in BIAS),
     ]

@@ -5,13 +5,15 @@ module cal_sar (
     input  logic       rst_n,
     input  logic       en,
     input  logic       cal_start,
+    input  logic       gain_low,
     input  logic       cmp_out,
     output logic [4:0] code,
     output logic       cal_done,
     output logic       rep_en,
     output logic       sample,
     output logic       step,
-    output logic       cmp_clk
+    output logic       cmp_clk,
+    output logic       low_gain
 );
 
     localparam logic [4:0] RESET_CODE = 5'b10000;
@@ -73,6 +75,19 @@ module cal_sar (
         if (!rst_n)                           pending <= 1'b0;
         else if (run_n && commit)             pending <= 1'b0;
         else if (run_n && start_edge && !busy) pending <= 1'b1;
+
+    // Gain mode: the pin is sampled on the falling edge and applied on the next rising edge, so a change
+    // reaches the analog 25 to 75 ns after it. The mode holds while a calibration is wanted or running,
+    // because the supply step of a change moves the replica by more than one code.
+    logic gain_sync;
+
+    always_ff @(negedge gclk or negedge rst_n)
+        if (!rst_n) gain_sync <= 1'b0;
+        else        gain_sync <= gain_low;
+
+    always_ff @(posedge gclk or negedge rst_n)
+        if (!rst_n)                          low_gain <= 1'b0;
+        else if (run_n && !busy && !need_cal) low_gain <= gain_sync;
 
     // search
     always_ff @(posedge gclk or negedge run_n)

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
                     r"unable to open|could not find|undefined parameter|too (few|many) parameters", re.I | re.M)
-PORTS = "rf_in rf_out vdda vccd 0 clk rst_n en cal_start cal_done code0 code1 code2 code3 code4"
+PORTS = "rf_in rf_out vdda vccd 0 clk rst_n en cal_start gain_low cal_done code0 code1 code2 code3 code4"
 BOARD = """* board at each port: 50 ohm, 100 pF DC block, 100 fF pad
 cblock_in port_in rf_in 100p
 cpad_in rf_in 0 100f
@@ -69,10 +69,10 @@ def netlist(setting, logic):
     ])
 
 
-def sources(reset, enable, start):
+def sources(reset, enable, start, gain="0"):
     """Supplies, the board, and the clock and logic inputs through kit buffers on a driver supply of their own.
 
-    reset, enable and start are the waveforms of rst_n, en and cal_start at the buffers' inputs.
+    reset, enable, start and gain are the waveforms of rst_n, en, cal_start and gain_low at the buffers' inputs.
     """
     return f"""vdda vdda 0 {{vdd}}
 vccd vccd 0 {{vdd}}
@@ -85,14 +85,16 @@ venable enable_source 0 {enable}
 xenable enable_source 0 0 driver driver en sky130_fd_sc_hd__buf_2
 vstart start_source 0 {start}
 xstart start_source 0 0 driver driver cal_start sky130_fd_sc_hd__buf_2
+vgain gain_source 0 {gain}
+xgain gain_source 0 0 driver driver gain_low sky130_fd_sc_hd__buf_2
 {BOARD}"""
 
 
-def held(code, replica):
+def held(code, replica, low_gain=0):
     """Deck lines of a small-signal run: the held logic's starting outputs, its inputs and the two ports."""
     bits = " ".join(f"held_code{bit}={(code >> bit) & 1}" for bit in range(5))
     return "\n".join([
-        f".param {bits} held_replica={replica}",
+        f".param {bits} held_replica={replica} held_low_gain={low_gain}",
         sources(reset="{vdd}", enable="{vdd}", start="0"),
         "vport1 port_in 0 dc 0 ac 1 portnum 1 z0 50",
         "vport2 port_out 0 dc 0 ac 0 portnum 2 z0 50",
@@ -102,9 +104,11 @@ def held(code, replica):
     ])
 
 
-def hold(vdd, code=None, replica=None):
+def hold(vdd, code=None, replica=None, low_gain=None):
     """.control lines that move the held logic outputs. alterparam would need the circuit parsed again."""
     lines = []
+    if low_gain is not None:
+        lines.append(f"alter @v.xdut.xsar.vlow_gain[dc] = {vdd * low_gain}")
     if code is not None:
         lines += [f"alter @v.xdut.xsar.vcode{bit}[dc] = {vdd * ((code >> bit) & 1)}" for bit in range(5)]
     if replica is not None:

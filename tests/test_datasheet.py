@@ -186,3 +186,40 @@ def test_touchstone_without_a_table_fails(tmp_path):
     (folder / "command.log").write_text("code = 19\n")
     with pytest.raises(wrdata.TableError, match="no such table"):
         touchstone.convert(tmp_path, "tt", "a test run", tmp_path / "out")
+
+
+def write_mode_logs(folder, corners, power_low=12.0):
+    for index, corner in enumerate(corners):
+        lines = [f"code = {10 + index}"]
+        for mode, offset in (("high", 0.0), ("low", -15.0)):
+            lines += [f"s21_1g_{mode}_db = {14.0 + offset + index}", f"s21_{mode}_flatness_db = 2",
+                      f"nf_{mode}_max_db = {4.0 - offset / 2}", f"s11_{mode}_max_db = -10",
+                      f"p1db_{mode}_dbm = {-16.0 - offset / 3}",
+                      f"power_{mode}_mw = {24.5 if mode == 'high' else power_low}"]
+        log = Path(folder, "spec", "gain_mode", corner, "command.log")
+        log.parent.mkdir(parents=True)
+        log.write_text("\n".join(lines) + "\n")
+
+
+def test_modes_table_places_each_figure_under_its_mode_and_corner(tmp_path):
+    import modes_table
+    write_mode_logs(tmp_path, ("tt", "slow"))
+    text = modes_table.table(tmp_path, "run X", "command", corners=("tt", "slow"))
+    lines = text.splitlines()
+    assert "     - tt, code 10" in lines and "     - slow, code 11" in lines
+    s21 = lines.index("   * - S21 at 1 GHz (dB)")
+    assert lines[s21 + 1:s21 + 4] == ["     - high", "     - 14.00", "     - 15.00"]
+    assert lines[s21 + 4:s21 + 8] == ["   * -", "     - low", "     - -1.00", "     - 0.00"]
+    p1db = lines.index("   * - input 1 dB compression at 1 GHz (dBm)")
+    assert lines[p1db + 6:p1db + 8] == ["     - -11.0", "     - -11.0"]
+
+
+def test_modes_table_with_a_missing_log_or_figure_fails(tmp_path):
+    import modes_table
+    write_mode_logs(tmp_path, ("tt",))
+    with pytest.raises(datasheet_table.DatasheetError, match="missing"):
+        modes_table.table(tmp_path, "run X", "command", corners=("tt", "slow"))
+    log = Path(tmp_path, "spec", "gain_mode", "tt", "command.log")
+    log.write_text(log.read_text().replace("power_low_mw", "power_mw"))
+    with pytest.raises(datasheet_table.DatasheetError, match="power_low_mw"):
+        modes_table.table(tmp_path, "run X", "command", corners=("tt",))

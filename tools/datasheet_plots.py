@@ -298,8 +298,57 @@ def plot_iip3(run, path, corner="tt"):
     finish(figure, run, path)
 
 
+def plot_gain_modes(run, path):
+    figure, (gain, figure_noise) = canvas(2, heights=(3, 2))
+    for corner in run.corners:
+        colour = COLOURS.get(corner)
+        for mode, style in (("high", "-"), ("low", "--")):
+            net = sparams.network(run.spec("gain_mode", corner, f"sparameters_{mode}.txt"))
+            frequency, figure_db = noise.read(run.spec("gain_mode", corner, f"noise_{mode}.txt"))
+            gain.plot(net.f / 1e9, net.s_db[:, 1, 0], style, color=colour, linewidth=1,
+                      label=f"{corner}" if mode == "high" else None)
+            figure_noise.plot(frequency / 1e9, figure_db, style, color=colour, linewidth=1)
+    shade_band(gain)
+    shade_band(figure_noise)
+    frequency_axis(gain, 0.1, 4)
+    frequency_axis(figure_noise, 0.1, 4)
+    gain.set_ylim(-15, 20)
+    gain.set_ylabel("S21 (dB)", fontsize=8)
+    gain.set_title("Both gain modes at the code calibrated in high gain, low gain dashed", fontsize=9)
+    gain.legend(fontsize=7, loc="lower center", ncol=4)
+    figure_noise.set_ylim(0, 20)
+    figure_noise.set_ylabel("NF (dB)", fontsize=8)
+    finish(figure, run, path)
+
+
+def plot_gain_switch(run, path):
+    switch = bench_module("gain_switch_post")
+    figure, (to_low, to_high) = canvas(2, heights=(1, 1))
+    limit = run.limit("gain_switch", "max")
+    for corner in run.corners:
+        table = wrdata.read(run.spec("gain_switch", corner, "gain_switch.txt"))
+        rise, fall = switch.edges_of(table["time"], table["v(gain_low)"], run.vdd[corner] / 2)
+        found = switch.measure(table, run.vdd[corner])
+        for axis, start, end, mode in ((to_low, rise, fall, "low"), (to_high, fall, table["time"][-1], "high")):
+            starts = np.arange(start - BEFORE_WAKE_NS * 1e-9, end - 1 / TONE_HZ, 1 / TONE_HZ)
+            gain_db = envelope.gain_db(table["time"], table["v(tone)"], table["v(port_out)"], TONE_HZ, starts)
+            settle_ns = found[mode][1] * 1e9
+            axis.plot((starts - start) * 1e9, gain_db, color=COLOURS.get(corner), linewidth=1,
+                      label=f"{corner}, {settle_ns:.0f} ns")
+    for axis, title in ((to_low, "gain_low rising at 0 ns"), (to_high, "gain_low falling at 0 ns")):
+        axis.axvline(limit, color="k", linestyle=":", linewidth=1)
+        axis.set_ylim(-8, 18)
+        axis.set_ylabel("gain (dB)", fontsize=8)
+        axis.set_title(f"Gain at 1 GHz, {title}", fontsize=9)
+        axis.legend(fontsize=6.5, loc="center right", title="settled within 1 dB", title_fontsize=6.5)
+    to_high.set_xlim(-BEFORE_WAKE_NS, 290)
+    to_high.set_xlabel("time after the edge of gain_low (ns)", fontsize=8)
+    finish(figure, run, path)
+
+
 PLOTS = {"s21": plot_s21, "s11": plot_s11, "noise_figure": plot_noise_figure, "stability": plot_stability,
-         "wake": plot_wake, "calibration": plot_calibration, "iip3": plot_iip3}
+         "wake": plot_wake, "calibration": plot_calibration, "iip3": plot_iip3, "gain_modes": plot_gain_modes,
+         "gain_switch": plot_gain_switch}
 
 
 def main(argv=None):

@@ -2,6 +2,7 @@
 
 // Inputs start undriven, as at power-up, and registers start unknown. rst_n goes low at 20 ns and rises at 400 ns.
 // cmp_out stays unknown throughout, as from a comparator whose supply is not yet up.
+// gain_low is high from 20 ns, so the clocked copies load the mode register after their power-on search.
 module cal_sar_reset_tb;
 
     localparam int PORTS = 3;
@@ -12,37 +13,42 @@ module cal_sar_reset_tb;
     logic en_low;
     logic en_high;
     logic cal_start;
+    logic gain_low;
     logic cmp_out;
 
-    logic [9:0] outputs [PORTS];
+    logic [10:0] outputs [PORTS];
 
     // en low, en high, and en high with the clock absent until after reset
     cal_sar asleep (
-        .clk(clk), .rst_n(rst_n), .en(en_low), .cal_start(cal_start), .cmp_out(cmp_out),
-        .code(outputs[0][9:5]), .cal_done(outputs[0][4]), .rep_en(outputs[0][3]), .sample(outputs[0][2]),
-        .step(outputs[0][1]), .cmp_clk(outputs[0][0])
+        .clk(clk), .rst_n(rst_n), .en(en_low), .cal_start(cal_start), .gain_low(gain_low), .cmp_out(cmp_out),
+        .code(outputs[0][10:6]), .cal_done(outputs[0][5]), .rep_en(outputs[0][4]),
+        .sample(outputs[0][3]), .step(outputs[0][2]), .cmp_clk(outputs[0][1]),
+        .low_gain(outputs[0][0])
     );
 
     cal_sar awake (
-        .clk(clk), .rst_n(rst_n), .en(en_high), .cal_start(cal_start), .cmp_out(cmp_out),
-        .code(outputs[1][9:5]), .cal_done(outputs[1][4]), .rep_en(outputs[1][3]), .sample(outputs[1][2]),
-        .step(outputs[1][1]), .cmp_clk(outputs[1][0])
+        .clk(clk), .rst_n(rst_n), .en(en_high), .cal_start(cal_start), .gain_low(gain_low), .cmp_out(cmp_out),
+        .code(outputs[1][10:6]), .cal_done(outputs[1][5]), .rep_en(outputs[1][4]),
+        .sample(outputs[1][3]), .step(outputs[1][2]), .cmp_clk(outputs[1][1]),
+        .low_gain(outputs[1][0])
     );
 
     cal_sar unclocked (
-        .clk(stopped_clk), .rst_n(rst_n), .en(en_high), .cal_start(cal_start), .cmp_out(cmp_out),
-        .code(outputs[2][9:5]), .cal_done(outputs[2][4]), .rep_en(outputs[2][3]), .sample(outputs[2][2]),
-        .step(outputs[2][1]), .cmp_clk(outputs[2][0])
+        .clk(stopped_clk), .rst_n(rst_n), .en(en_high), .cal_start(cal_start), .gain_low(gain_low), .cmp_out(cmp_out),
+        .code(outputs[2][10:6]), .cal_done(outputs[2][5]), .rep_en(outputs[2][4]),
+        .sample(outputs[2][3]), .step(outputs[2][2]), .cmp_clk(outputs[2][1]),
+        .low_gain(outputs[2][0])
     );
 
     function automatic string port_name(input int index);
         case (index)
-            0: return "cmp_clk";
-            1: return "step";
-            2: return "sample";
-            3: return "rep_en";
-            4: return "cal_done";
-            default: return $sformatf("code[%0d]", index - 5);
+            0: return "low_gain";
+            1: return "cmp_clk";
+            2: return "step";
+            3: return "sample";
+            4: return "rep_en";
+            5: return "cal_done";
+            default: return $sformatf("code[%0d]", index - 6);
         endcase
     endfunction
 
@@ -59,7 +65,7 @@ module cal_sar_reset_tb;
 
     task automatic sample_outputs(input string when);
         for (int instance_index = 0; instance_index < PORTS; instance_index++) begin
-            for (int bit_index = 0; bit_index < 10; bit_index++)
+            for (int bit_index = 0; bit_index < 11; bit_index++)
                 if (outputs[instance_index][bit_index] !== 1'b0 && outputs[instance_index][bit_index] !== 1'b1) begin
                     unknown++;
                     $display("unknown %s = %b at %0.1f ns, %s, %s", port_name(bit_index),
@@ -88,6 +94,7 @@ module cal_sar_reset_tb;
         en_low = 1'b0;
         en_high = 1'b1;
         cal_start = 1'b0;
+        gain_low = 1'b1;
         #200;
         sample_outputs("in reset");
         #179;

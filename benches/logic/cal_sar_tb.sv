@@ -12,6 +12,9 @@ module cal_sar_tb;
     localparam int START_EDGES = 29;
     localparam int CAL_LIMIT = 40;
     localparam int HOLD_EDGES = 40;
+    // rising edges from the start of a search to its commit, and gain_low change times in and around a search
+    localparam int COMMIT_EDGES = 25;
+    localparam int GAIN_POINTS = 2 * (COMMIT_EDGES + 1) + 5;
     localparam int AWAIT_LIMIT = 400;
     localparam int EDGE_LIMIT = 200000;
     localparam real TIME_LIMIT_NS = 20.0e6;
@@ -23,13 +26,15 @@ module cal_sar_tb;
     logic       rst_n = 1'b0;
     logic       en = 1'b1;
     logic       cal_start = 1'b0;
+    logic       gain_low = 1'b0;
     logic       cmp_out = 1'b0;
     logic [4:0] code;
-    logic       cal_done, rep_en, sample, step, cmp_clk;
+    logic       cal_done, rep_en, sample, step, cmp_clk, low_gain;
 
     cal_sar dut (
-        .clk(clk), .rst_n(rst_n), .en(en), .cal_start(cal_start), .cmp_out(cmp_out),
-        .code(code), .cal_done(cal_done), .rep_en(rep_en), .sample(sample), .step(step), .cmp_clk(cmp_clk)
+        .clk(clk), .rst_n(rst_n), .en(en), .cal_start(cal_start), .gain_low(gain_low), .cmp_out(cmp_out),
+        .code(code), .cal_done(cal_done), .rep_en(rep_en), .sample(sample), .step(step), .cmp_clk(cmp_clk),
+        .low_gain(low_gain)
     );
 
     // clock, stopped in whichever level it holds when clock_on falls
@@ -42,8 +47,21 @@ module cal_sar_tb;
     int trial_na;
     int balance_na;
 
+    // A mode change steps the supply current by about 6 mA and moves the balance by several codes. The replica
+    // settles in the mode held as rep_en rises, so a change of low_gain within the search leaves the balance off.
+    localparam int GAIN_SHIFT = 6;
+    logic search_gain = 1'b0;
+    real  search_ns = -1.0;
+    int   gain_shift;
+
+    always @(posedge rep_en) begin
+        search_ns = $realtime;
+        #1 search_gain = low_gain;
+    end
+
+    assign gain_shift = rep_en !== 1'b1 || low_gain === search_gain ? 0 : low_gain === 1'b1 ? -GAIN_SHIFT : GAIN_SHIFT;
     assign trial_na   = int'(code) * STEP_NA;
-    assign balance_na = target * STEP_NA;
+    assign balance_na = (target + gain_shift) * STEP_NA;
 
     always @(posedge cmp_clk) cmp_out <= #(DECIDE_NS) (trial_na <= balance_na);
 
@@ -76,7 +94,7 @@ module cal_sar_tb;
     endtask
 
     function automatic bit known();
-        return (^{code, cal_done, rep_en, sample, step, cmp_clk}) !== 1'bx;
+        return (^{code, cal_done, rep_en, sample, step, cmp_clk, low_gain}) !== 1'bx;
     endfunction
 
     function automatic bit idle_controls();
@@ -84,15 +102,21 @@ module cal_sar_tb;
     endfunction
 
     function automatic string outputs();
-        return $sformatf("code=%b cal_done=%b rep_en=%b sample=%b step=%b cmp_clk=%b",
-                         code, cal_done, rep_en, sample, step, cmp_clk);
+        return $sformatf("code=%b cal_done=%b rep_en=%b sample=%b step=%b cmp_clk=%b low_gain=%b",
+                         code, cal_done, rep_en, sample, step, cmp_clk, low_gain);
     endfunction
 
     // monitors, sampled 1 ns after every clock edge
     int         unknown_samples = 0;
     int         moved_samples = 0;
+    int         gain_moved_samples = 0;
     bit         held_done = 1'b0;
     logic [4:0] held_code = '0;
+    logic       held_gain = 1'b0;
+    bit         reset_seen = 1'b1;
+
+    // The mode may move only at an edge with cal_done high on both sides, or with a reset between the samples.
+    always @(negedge rst_n) reset_seen = 1'b1;
 
     always @(posedge clk) begin
         #1;
@@ -104,8 +128,15 @@ module cal_sar_tb;
             moved_samples++;
             $display("FAIL %0.3f ns, %s: code moved from %b to %b under cal_done", $realtime, scene, held_code, code);
         end
+        if (!reset_seen && low_gain !== held_gain && !(held_done && cal_done === 1'b1)) begin
+            gain_moved_samples++;
+            $display("FAIL %0.3f ns, %s: low_gain moved from %b to %b without cal_done", $realtime, scene, held_gain,
+                     low_gain);
+        end
         held_done = cal_done === 1'b1;
         held_code = code;
+        held_gain = low_gain;
+        reset_seen = rst_n !== 1'b1;
     end
 
     // run bounds
@@ -439,14 +470,14 @@ module cal_sar_tb;
 
     task automatic hold_stopped(input logic [4:0] expected_code, input logic expected_done, input logic expected_busy,
                                 input string what);
-        logic [9:0] frozen;
+        logic [10:0] frozen;
         bit moved;
         moved = 1'b0;
         #1;
-        frozen = {code, cal_done, rep_en, sample, step, cmp_clk};
+        frozen = {code, cal_done, rep_en, sample, step, cmp_clk, low_gain};
         repeat (5) begin
             #97;
-            if ({code, cal_done, rep_en, sample, step, cmp_clk} !== frozen) moved = 1'b1;
+            if ({code, cal_done, rep_en, sample, step, cmp_clk, low_gain} !== frozen) moved = 1'b1;
         end
         check(!moved && known(), $sformatf("outputs moved with the clock stopped, %s, %s", what, outputs()));
         check(code === expected_code && cal_done === expected_done && rep_en === expected_busy,
@@ -613,6 +644,256 @@ module cal_sar_tb;
         end
     endtask
 
+    // Time of a gain_low change from the rising edge that starts a search: two in each cycle, from the one before
+    // that edge to the one before the commit, then around the commit edge.
+    function automatic real toggle_ns(input int point);
+        if (point < 2 * (COMMIT_EDGES + 1))
+            return real'(point / 2 - 1) * PERIOD_NS + (point % 2 != 0 ? 35.0 : 10.0);
+        case (point - 2 * (COMMIT_EDGES + 1))
+            0: return COMMIT_EDGES * PERIOD_NS - 3.0;
+            1: return COMMIT_EDGES * PERIOD_NS - 1.0;
+            2: return COMMIT_EDGES * PERIOD_NS;
+            3: return COMMIT_EDGES * PERIOD_NS + 1.0;
+            default: return COMMIT_EDGES * PERIOD_NS + 3.0;
+        endcase
+    endfunction
+
+    function automatic string search_part(input real from_start_ns);
+        int cycle;
+        cycle = int'($floor(from_start_ns / PERIOD_NS));
+        if (cycle < 0) return "request";
+        if (cycle < 3) return "settling";
+        if (cycle >= COMMIT_EDGES) return "commit edge";
+        if (cycle >= 23) return "final cycles";
+        case ((cycle - 3) % 4)
+            0: return $sformatf("bit %0d set", 4 - (cycle - 3) / 4);
+            1: return $sformatf("bit %0d track", 4 - (cycle - 3) / 4);
+            2: return $sformatf("bit %0d step", 4 - (cycle - 3) / 4);
+            default: return $sformatf("bit %0d compare", 4 - (cycle - 3) / 4);
+        endcase
+    endfunction
+
+    // Steps edge by edge until low_gain takes the mode; returns the edges taken, or the limit.
+    task automatic await_mode(input logic mode, input int limit, output int taken);
+        taken = 0;
+        while (taken < limit && low_gain !== mode) begin
+            next_edge();
+            taken++;
+        end
+    endtask
+
+    // gain_low changes once in a search, after reset, in a recalibration from high gain and in one from low gain.
+    // The targets are those the analog model's shift sends astray whichever bit the change comes before.
+    task automatic gain_in_search();
+        real from_start_ns;
+        real start_ns;
+        logic mode;
+        logic [4:0] found;
+        bit recalibrate;
+        int moved;
+        for (int pass = 0; pass < 3; pass++)
+            for (int point = 0; point < GAIN_POINTS; point++) begin
+                recalibrate = pass != 0;
+                mode = pass != 2;
+                found = mode ? NEW_CODE : OLD_CODE;
+                from_start_ns = toggle_ns(point);
+                scene = $sformatf("gain_low to %b %0.0f ns from the start of a %s, %s", mode, from_start_ns,
+                                  recalibrate ? "recalibration" : "search after reset", search_part(from_start_ns));
+                gain_low = 1'b0;
+                if (recalibrate) begin
+                    power_on(mode ? OLD_CODE : NEW_CODE);
+                    gain_low = !mode;
+                    skip(2);
+                    check(low_gain === !mode, $sformatf("mode not taken before the request, %s", outputs()));
+                    request(found);
+                end else begin
+                    reset_pulse(found);
+                end
+
+                // the search starts at the fourth edge after cal_start rises, or the second after reset
+                start_ns = $realtime + (recalibrate ? PERIOD_NS - 1.0 : 2.0 * PERIOD_NS - 10.0);
+                moved = gain_moved_samples;
+                fork
+                    begin
+                        #(start_ns + from_start_ns - $realtime);
+                        gain_low = mode;
+                    end
+                    finish(CAL_LIMIT);
+                join
+                check_result(found, recalibrate ? START_EDGES : CAL_EDGES);
+                check(compares == 5 && search_ns == start_ns,
+                      $sformatf("%0d compares, search started at %0.3f ns, expected %0.3f ns", compares, search_ns,
+                                start_ns));
+                check(gain_moved_samples == moved && low_gain === !mode,
+                      $sformatf("mode moved before cal_done, %s", outputs()));
+                next_edge();
+                check(low_gain === mode && code === found && cal_done === 1'b1,
+                      $sformatf("mode not taken at the edge after cal_done, %s", outputs()));
+            end
+
+        // The request is taken at the third edge after cal_start rises, and a change sampled on the falling edge
+        // before it is applied there, a cycle before the search starts; one sampled later waits for cal_done.
+        for (int late = 0; late < 2; late++) begin
+            scene = $sformatf("gain_low to 1 %0d ns after cal_start rises", late != 0 ? 125 : 105);
+            gain_low = 1'b0;
+            power_on(OLD_CODE);
+            fork
+                request(NEW_CODE);
+                begin
+                    @(posedge cal_start);
+                    #(late != 0 ? 125.0 : 105.0);
+                    gain_low = 1'b1;
+                end
+            join
+            check(low_gain === (late == 0), $sformatf("mode as the request is taken, %s", outputs()));
+            finish(CAL_LIMIT);
+            check_result(NEW_CODE, START_EDGES);
+            check(low_gain === (late == 0), $sformatf("mode at cal_done, %s", outputs()));
+            next_edge();
+            check(low_gain === 1'b1, $sformatf("mode not taken at the edge after cal_done, %s", outputs()));
+        end
+        gain_low = 1'b0;
+    endtask
+
+    function automatic real idle_place_ns(input int index);
+        case (index)
+            0: return 5.0;
+            1: return 20.0;
+            2: return 30.0;
+            default: return 45.0;
+        endcase
+    endfunction
+
+    // gain_low changes while idle, before and after the falling edge that samples it
+    task automatic gain_while_idle();
+        int starts;
+        int taken;
+        real place_ns;
+        logic mode;
+        for (int level = 0; level < 2; level++)
+            for (int place = 0; place < 4; place++) begin
+                mode = level == 1;
+                place_ns = idle_place_ns(place);
+                scene = $sformatf("gain_low to %b while idle, %0.0f ns after an edge", mode, place_ns);
+                gain_low = !mode;
+                power_on(5'd14);
+                skip(2);
+                check(low_gain === !mode, $sformatf("mode before the change, %s", outputs()));
+                after_edge(place_ns);
+                gain_low = mode;
+                await_mode(mode, 4, taken);
+                check(taken == (place_ns < HALF_NS ? 1 : 2), $sformatf("mode taken after %0d edges", taken));
+                check(code === 5'd14 && cal_done === 1'b1 && idle_controls(), $sformatf("result moved, %s", outputs()));
+                watch(HOLD_EDGES, starts);
+                check(starts == 0 && code === 5'd14 && cal_done === 1'b1 && low_gain === mode,
+                      $sformatf("%0d calibrations followed, %s", starts, outputs()));
+            end
+        gain_low = 1'b0;
+    endtask
+
+    // gain_low changes with en low or the clock stopped: the mode holds until the clock runs again
+    task automatic gain_in_sleep();
+        int starts;
+        int taken;
+        logic mode;
+        bit held;
+        bit high;
+        for (int level = 0; level < 2; level++)
+            for (int pass = 0; pass < 2; pass++) begin
+                mode = level == 1;
+                held = pass == 1;
+                scene = $sformatf("gain_low to %b with en low, %s", mode, held ? "held through the wake" :
+                                                                                  "back before the wake");
+                gain_low = !mode;
+                power_on(5'd9);
+                skip(2);
+                after_edge(10.0);
+                en = 1'b0;
+                skip(2);
+                gain_low = mode;
+                skip(4);
+                if (!held) gain_low = !mode;
+                skip(4);
+                check(low_gain === !mode && code === 5'd9 && cal_done === 1'b1 && idle_controls(),
+                      $sformatf("asleep, %s", outputs()));
+                after_edge(10.0);
+                en = 1'b1;
+                await_mode(mode, 6, taken);
+                check(taken == (held ? 2 : 6), $sformatf("mode moved %0d edges after the wake", taken));
+                watch(HOLD_EDGES, starts);
+                check(starts == 0 && code === 5'd9 && cal_done === 1'b1 && low_gain === (held ? mode : !mode),
+                      $sformatf("%0d calibrations after the wake, %s", starts, outputs()));
+            end
+
+        // the first edge after a stop high is the falling one, which samples the pin
+        for (int level = 0; level < 2; level++) begin
+            high = level == 1;
+            scene = $sformatf("gain_low to 1 with the clock stopped %s", high ? "high" : "low");
+            gain_low = 1'b0;
+            power_on(5'd23);
+            stop_clock(high);
+            gain_low = 1'b1;
+            hold_stopped(5'd23, 1'b1, 1'b0, "gain_low high");
+            check(low_gain === 1'b0, $sformatf("mode moved with the clock stopped, %s", outputs()));
+            restart_clock();
+            await_mode(1'b1, 4, taken);
+            check(taken == (high ? 1 : 2), $sformatf("mode taken %0d edges after the clock returned", taken));
+        end
+
+        scene = "gain_low to 1 in an en low pulse within a recalibration";
+        gain_low = 1'b0;
+        power_on(OLD_CODE);
+        request(NEW_CODE);
+        await_bit(2, 1'b0);
+        #20;
+        en = 1'b0;
+        gain_low = 1'b1;
+        skip(4);
+        check(low_gain === 1'b0 && code === OLD_CODE && cal_done === 1'b1 && idle_controls(),
+              $sformatf("asleep, %s", outputs()));
+        after_edge(10.0);
+        en = 1'b1;
+        mark = edges;
+        compares = 0;
+        finish(CAL_LIMIT);
+        check_result(NEW_CODE, CAL_EDGES);
+        check(compares == 5 && low_gain === 1'b0, $sformatf("%0d compares, mode at cal_done, %s", compares,
+                                                            outputs()));
+        next_edge();
+        check(low_gain === 1'b1, $sformatf("mode not taken at the edge after cal_done, %s", outputs()));
+        gain_low = 1'b0;
+    endtask
+
+    // gain_low high through reset: the power-on calibration runs in high gain, and reset clears the mode at once
+    task automatic gain_at_reset();
+        logic [4:0] found;
+        for (int index = 0; index < 2; index++) begin
+            found = index == 0 ? NEW_CODE : 5'd6;
+            scene = $sformatf("gain_low high at reset release, target %0d", found);
+            after_edge(10.0);
+            rst_n = 1'b0;
+            #1;
+            check(low_gain === 1'b0, $sformatf("mode not cleared by reset, %s", outputs()));
+            en = 1'b1;
+            cal_start = 1'b0;
+            gain_low = 1'b1;
+            skip(2);
+            target = int'(found);
+            compares = 0;
+            after_edge(10.0);
+            rst_n = 1'b1;
+            mark = edges;
+            finish(CAL_LIMIT);
+            check_result(found, CAL_EDGES);
+            check(compares == 5 && low_gain === 1'b0, $sformatf("%0d compares, mode at cal_done, %s", compares,
+                                                                outputs()));
+            next_edge();
+            check(low_gain === 1'b1 && code === found && cal_done === 1'b1,
+                  $sformatf("mode not taken at the edge after cal_done, %s", outputs()));
+        end
+        gain_low = 1'b0;
+    endtask
+
     initial begin
         skip(2);
         every_target();
@@ -621,10 +902,16 @@ module cal_sar_tb;
         glitches();
         clock_absent();
         reset_while_busy();
+        gain_in_search();
+        gain_while_idle();
+        gain_in_sleep();
+        gain_at_reset();
 
         scene = "every edge";
         check(unknown_samples == 0, $sformatf("%0d samples with unknown outputs", unknown_samples));
         check(moved_samples == 0, $sformatf("%0d samples where the code moved under cal_done", moved_samples));
+        check(gain_moved_samples == 0, $sformatf("%0d samples where the mode moved without cal_done",
+                                                 gain_moved_samples));
         $display("logic bench: %0d checks, %0d failures, %0d clock edges", checks, failures, edges);
         $finish;
     end

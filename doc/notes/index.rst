@@ -27,3 +27,4 @@ Each note records a failure met while building the amplifier, its cause and its 
    model_solver
    source_leg
    powerdown_time
+   gain_step

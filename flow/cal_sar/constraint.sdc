@@ -1,7 +1,7 @@
 current_design cal_sar
 
 set period 50.0
-set pad_inputs [get_ports {rst_n en cal_start}]
+set pad_inputs [get_ports {rst_n en cal_start gain_low}]
 
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]

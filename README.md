@@ -11,8 +11,12 @@ measured at two currents against the reference, and a StrongARM comparator behin
 stages decides each bit for a successive-approximation search in SystemVerilog, clocked at 20 MHz. The code is kept
 through power-down, and the amplifier wakes into specification without calibrating again.
 
+A pin, gain_low, selects a low-gain mode for strong blockers. It turns the common-source path, half of the
+common-gate device and three quarters of the combiner's sink off through their own gate biases, which lowers S21 at
+1 GHz by 13 to 16 dB, keeps the input match at the calibrated code, and raises the input compression point.
+
 The datasheet, doc/datasheet.rst, gives the pins, operating conditions, every row at every corner with its margin,
-the typical curves, the model, the logic and its flow, the layout and the power-down sequencing.
+the typical curves, the model, the logic and its flow, the layout, the power-down sequencing and the gain modes.
 
 ## Block diagram
 
@@ -33,10 +37,13 @@ the typical curves, the model, the logic and its flow, the layout and the power-
                        R_b2 (vb_sink)   |
                                        vss
 
- lna_bias: constant-gm reference, vb_* and vbp, weak-inversion leg for vb_cg and vb_sf, clamps in power-down
+ M_cg and M_sink are each drawn in two parts on their own gate biases, vb_cgh and vb_sink2 for the second
+
+ lna_bias: constant-gm reference, vb_* and vbp, weak-inversion leg for vb_cg and vb_sf, clamps in power-down and
+   in low gain
  cal_dac: vbp units, code[4:0] -> vg_src (I_cg = 20 I_dac)
  cal_replica + cal_comparator: replica of M_cg on vg_src, held against live
- cal_sar: clock gate, search, two code banks and a select flop
+ cal_sar: clock gate, search, two code banks and a select flop, gain mode register
 ```
 
 ## Results
@@ -97,12 +104,12 @@ figures at the crossings of the specification's ranges.
 | Block | File | Contents |
 |---|---|---|
 | lna_core | ip/lna_core.spice | input stage, cancelling stage and combiner |
-| lna_bias | ip/lna_bias.spice | constant-gm reference with start-up, core biases, power-down clamps |
+| lna_bias | ip/lna_bias.spice | constant-gm reference with start-up, core biases, power-down and low-gain clamps |
 | cal_dac | ip/cal_dac.spice | 5-bit current-steering DAC and the mirror diode of vg_src with its filter |
 | cal_replica | ip/cal_replica.spice | copy of M_cg at a quarter of its current density, switched sinks, R_ref, sampling switch and hold capacitor |
 | cal_comparator | ip/cal_comparator.spice | StrongARM latch with an SR latch, behind two auto-zeroed pfet_01v8_lvt preamplifier stages |
-| cal_sar | rtl/cal_sar.sv | clock gate, search and code registers |
-| tabard_lna | ip/tabard_lna.spice | top level: connections, and the kit buffers that receive en, rst_n and cal_start and drive the analog from the logic |
+| cal_sar | rtl/cal_sar.sv | clock gate, search, code registers and gain mode register |
+| tabard_lna | ip/tabard_lna.spice | top level: connections, and the kit buffers that receive en, rst_n, cal_start and gain_low and drive the analog from the logic |
 
 ## Ports
 
@@ -117,12 +124,15 @@ figures at the crossings of the specification's ranges.
 | rst_n | in | asynchronous reset, code to 10000 |
 | en | in | 1 runs the amplifier, 0 is power-down with the code kept |
 | cal_start | in | rising edge requests a new calibration while en is high |
+| gain_low | in | 1 selects low gain, taken 25 to 75 ns after a change, held during a calibration |
 | cal_done | out | code valid |
 | code0 to code4 | out | calibrated code, code4 the most significant bit |
 
 A calibration runs whenever en is high and no valid code is held, so it follows reset whether en rises later or is
 already high. A low level of en clears a search in progress and restores the previous code, and the search starts
-again once en is high.
+again once en is high. The gain mode resets to high gain, so the power-on calibration runs in high gain, and the
+code found there serves both modes. A change of gain_low while a calibration is wanted or running is applied at the
+first clock edge after cal_done, and in power-down the pin is ignored and taken within two clock edges of the wake.
 
 ## Use
 
@@ -149,10 +159,10 @@ startup benches once at the crossings of the specification's ranges (tools/cross
 doc/crossings.rst.
 
 `make routed-lna` runs the flow of cal_sar and then the lna bench at tt once with the routed netlist and once with
-the RTL (routed logic note). `make iip3-check` runs the model bench and two tones on the transistors at tt
-(tools/two_tone.toml). `make touchstone` writes build/touchstone/tabard_lna_CORNER.s2p from the lna bench at the four
+the RTL (routed logic note). `make iip3-check` runs the model bench and two tones on the transistors at tt in both
+gain modes (tools/two_tone.toml). `make touchstone` writes build/touchstone/tabard_lna_CORNER.s2p from the lna bench at the four
 corners. `make datasheet-plots datasheet-table RUN=build/signoff/tabard_lna RUN_NAME="..."` draws the datasheet's
-curves and writes its results table from a sign-off run.
+curves and writes its results table and its table of the two gain modes from a sign-off run.
 
 `make sizes` makes the gm/ID tables in build/gmid from the kit's models and prints the sizes of lna_core from the
 cancelling condition. `signoff sim signoff/tabard_lna.toml BENCH --corner tt --samples 0` runs one bench at one
@@ -170,7 +180,9 @@ corner while designing.
 | comparator | deck, benches/comparator.sp | cal_comparator behind a copy of the replica's switch and hold capacitor: offset_mv by bisection, decide_ns at plus and minus 0.1 mV |
 | noise | command, benches/noise.py | F - 1 of each device at 0.3, 1 and 2.5 GHz at the calibrated code |
 | s11_sweep | command, benches/s11_sweep.py | greatest S11 over the band and input resistance at each held code, best_code |
-| model | command, benches/model.py | calibration, then every part of lna_core and the bias blocks alone at their bias: the model's S21, S11 and NF at 1 GHz beside the transistors', s21_error_db, first-order terms, the calibration's match error, wake_ns and iip3_dbm |
+| model | command, benches/model.py | calibration, then every part of lna_core and the bias blocks alone at their bias: the model's S21, S11 and NF at 1 GHz beside the transistors', s21_error_db, first-order terms, the calibration's match error, wake_ns and iip3_dbm; the same in low gain, s21_low_error_db, nf_low_max_db and iip3_low_dbm |
+| gain_mode | command, benches/gain_mode.py | calibration in high gain, then .sp, .noise and the operating point in both modes at the code found, and a transient in each mode with the available power stepped by 1 dB: gain_step_db, s11_low_max_db, p1db_high_dbm, p1db_low_dbm, p1db_step_db, s21 flatness, nf and power of each mode, sat_*_low_mv |
+| gain_switch | deck, benches/gain_switch.sp | calibration, then gain_low raised and lowered 2 ns after a falling clock edge with a 1 GHz tone, the logic in d_cosim: settle_low_ns, settle_high_ns, settle_ns, gain of each mode |
 | logic | command, benches/logic.py, no corners | the self-checking testbench of cal_sar in Icarus and Verilator and the Icarus reset test: failures, unknown_outputs |
 | flow | command, benches/flow.py, no corners | cal_sar through the stock OpenROAD flow on sky130hd, timed at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate: setup_slack_ns, hold_slack_ns, violations |
 
