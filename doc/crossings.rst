@@ -17,45 +17,45 @@ replica_margin_mv the least).
    * - lna.code
      - 10
      - 16
-     - 20
-     - 12
-     - 9
+     - 21
+     - 13
+     - 10
    * - lna.s21_min_db
-     - 11.33
-     - 10.77
-     - 10.34
-     - 12.38
-     - 11.57
+     - 11.32
+     - 10.78
+     - 10.35
+     - 12.37
+     - 11.55
    * - lna.nf_max_db
-     - 3.468
-     - 4.698
-     - 4.964
-     - 4.425
-     - 3.37
+     - 3.474
+     - 4.628
+     - 4.956
+     - 4.434
+     - 3.349
    * - lna.s11_max_db
-     - -9.27
-     - -8.999
-     - -9.235
-     - -8.911
-     - -9.484
+     - -9.58
+     - -9.244
+     - -9.47
+     - -9.226
+     - -9.661
    * - lna.power_mw
-     - 17.68
-     - 31.71
-     - 28.4
-     - 31.07
-     - 28.23
+     - 17.95
+     - 32.14
+     - 28.84
+     - 31.55
+     - 28.72
    * - lna.sat_min_mv
      - 91.26
-     - 57.46
-     - 4.231
+     - 58.87
+     - 3.552
      - 156.8
      - 132.5
    * - lna.replica_margin_mv
-     - 1218
-     - 557.5
-     - 594.6
-     - 884.9
-     - 1156
+     - 1216
+     - 558.9
+     - 594
+     - 887.2
+     - 1158
    * - comparator.offset_mv
      - 0.04419
      - 0.07202
@@ -69,8 +69,8 @@ replica_margin_mv the least).
      - 21.34
      - 14.22
    * - startup.settle_ns
-     - 47.05
-     - 81.55
-     - 102
-     - 33.85
-     - 37.25
+     - 52.75
+     - 86.05
+     - 107.8
+     - 38.25
+     - 42.75

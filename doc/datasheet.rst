@@ -7,7 +7,7 @@ common-gate device's channel noise and cancels it at the output while it adds th
 combiner drives a 50 ohm load. At power-on a calibration trims the common-gate bias current so that the input
 resistance follows an on-chip res_high_po reference, and the code is kept through power-down, so the amplifier
 wakes into specification within 200 ns without calibrating again. A low-gain mode for strong blockers, selected by
-gain_low, lowers the gain by 13 to 16 dB at the same code and raises the input compression point.
+gain_low, lowers the gain at 1 GHz by 13.3 to 16.3 dB at the same code and raises the input compression point.
 
 Block diagram
 -------------
@@ -124,7 +124,8 @@ Electrical characteristics
 Every row of the specification is listed below at each corner with its limit and its margin. lna_core is
 extracted from its drawn layout (capacitance only), the other analog blocks are simulated from their schematics
 with junction areas, and the logic acts as its RTL in ngspice's d_cosim (the power-down bench runs the synthesised
-gate-level netlist on transistors). Stretch rows are printed and gate nothing.
+gate-level netlist on transistors). Stretch rows are printed and gate nothing. The rows of the gain mode (gain_step
+to iip3_low_gain) are the project's own.
 
 .. include:: datasheet_results.rst
    :start-after: =======
@@ -180,7 +181,8 @@ wake time from the bias nets' and coupling networks' time constants, and IIP3 fr
 devices' gm, gm2 and gm3. model.lna.first_order gives the closed-form input resistance, path gains and
 cancelling condition. The row model_s21 holds the model's S21 at 1 GHz to the transistors' within 0.5 dB.
 
-The model bench in the run named by the results table gave, at the calibrated code of each corner:
+The model bench in the run named by the results table gave, at the code calibrated in high gain at each corner,
+in high gain and, for the rows so marked, in low gain:
 
 .. list-table::
    :header-rows: 1
@@ -194,85 +196,107 @@ The model bench in the run named by the results table gave, at the calibrated co
      - 11
      - 13
      - 12
-     - 10
+     - 11
    * - S21 at 1 GHz, model (dB)
-     - 13.886
-     - 13.964
-     - 13.248
-     - 13.605
+     - 13.909
+     - 13.992
+     - 13.276
+     - 13.634
    * - S21 at 1 GHz, transistors (dB)
-     - 13.886
-     - 13.964
-     - 13.248
-     - 13.605
+     - 13.909
+     - 13.992
+     - 13.276
+     - 13.634
    * - model_s21, difference (dB)
-     - 1.7e-5
-     - 1.8e-5
-     - 1.6e-5
-     - 2.3e-5
+     - 4.6e-6
+     - 4.9e-6
+     - 4.3e-6
+     - 6.5e-6
    * - S11 at 1 GHz, model / transistors (dB)
-     - -14.41 / -14.41
-     - -12.82 / -12.82
-     - -13.98 / -13.98
-     - -14.77 / -14.77
+     - -15.09 / -15.09
+     - -13.56 / -13.56
+     - -14.73 / -14.73
+     - -15.25 / -15.25
    * - NF at 1 GHz, model / transistors (dB)
-     - 3.57 / 3.58
-     - 4.16 / 4.18
-     - 3.01 / 3.03
-     - 4.02 / 4.05
+     - 3.56 / 3.57
+     - 4.15 / 4.16
+     - 3.00 / 3.01
+     - 4.02 / 4.03
    * - S21 at 1 GHz, first-order terms (dB)
      - 15.43
      - 15.76
      - 15.19
-     - 14.68
+     - 14.69
    * - cancelling condition, first order (1 is exact)
      - 0.91
      - 0.80
      - 0.84
      - 0.87
    * - common-gate noise left at the output, 1 GHz (dB)
-     - -18.3
-     - -14.6
-     - -15.3
-     - -19.4
+     - -18.4
+     - -14.7
+     - -15.4
+     - -19.6
    * - capacitance at y, 1 GHz (fF)
-     - 298
-     - 304
-     - 298
+     - 299
+     - 305
+     - 300
      - 299
    * - pole at y (GHz)
-     - 2.20
-     - 1.86
-     - 1.95
-     - 2.53
+     - 2.14
+     - 1.81
+     - 1.90
+     - 2.47
    * - input resistance step of one code (ohm)
      - 0.60
      - 0.44
      - 0.73
-     - 0.47
+     - 0.43
    * - match error left by the calibration (ohm)
      - 1.39
      - 1.36
      - 1.81
-     - 1.09
+     - 1.06
    * - wake, model / wake bench (ns)
-     - 74 / 103
-     - 94 / 140
-     - 106 / 144
-     - 46 / 82
+     - 88 / 112
+     - 93 / 151
+     - 116 / 156
+     - 65 / 89
    * - IIP3 at 1 GHz, model (dBm)
-     - -7.0
-     - -6.7
-     - -9.2
-     - -3.6
+     - -7.3
+     - -6.9
+     - -9.3
+     - -3.9
+   * - low gain: S21 at 1 GHz, model / transistors (dB)
+     - -1.302 / -1.302
+     - -1.337 / -1.337
+     - -0.033 / -0.033
+     - -2.704 / -2.704
+   * - low gain: model_s21_low_gain, difference (dB)
+     - 7.9e-5
+     - 7.0e-5
+     - 5.6e-5
+     - 1.2e-4
+   * - low gain: NF at 1 GHz, model / transistors (dB)
+     - 9.65 / 9.78
+     - 10.76 / 10.83
+     - 7.98 / 8.08
+     - 11.04 / 11.21
+   * - low gain: IIP3 at 1 GHz, model (dBm)
+     - -0.5
+     - -0.8
+     - -6.4
+     - 3.2
 
-The model and the transistors agree on S21 within 3e-5 dB, because the parts combine linearly at one bias and
-every part is measured with its own capacitance, so what is left is numerical. The noise figures differ by
-0.03 dB or less, and the model leaves out the noise of the bias blocks, of which the weak-inversion source of
-vb_cg is the largest. The first-order terms, without capacitance and without the bias nets, read 1.1 to 1.9 dB
-high. The capacitance and pole at y come from the driving-point admittance of y at 1 GHz. The wake model follows
-only the coupling networks and the bias nets' own time constants, so it misses the start-up of the reference in
-lna_bias and reads 29 to 46 ns short of the wake bench.
+
+The model and the transistors agree on S21 within 1e-5 dB in high gain and 2e-4 dB in low gain, because the parts
+combine linearly at one bias and every part is measured with its own capacitance, so what is left is numerical. The
+noise figures differ by 0.02 dB or less in high gain and by 0.07 to 0.18 dB in low gain, and the model leaves out
+the noise of the bias blocks, of which the weak-inversion source of vb_cg is the largest; in low gain the noise of
+M_cg's half is no longer cancelled, so that source's share is larger. The first-order terms, without capacitance and
+without the bias nets, read 1.1 to 1.9 dB high. The capacitance and pole at y come from the driving-point
+admittance of y at 1 GHz. The wake model follows only the coupling networks and the bias nets' own time constants,
+so it misses the start-up of the reference in lna_bias and reads 24 to 58 ns short of the wake bench.
 
 The intercept was checked once against two tones at 1.00 and 1.02 GHz on the transistors at tt, at the
 calibrated code, with `make iip3-check` (benches/two_tone.py, run on 2026-12-25 on commit 6937562, the design of
@@ -335,16 +359,16 @@ The flow bench in the same run gave:
      - ss_n40C_1v60
      - ff_n40C_1v95
    * - worst setup slack (ns)
-     - 5.961
-     - 7.378
+     - 6.171
+     - 7.433
    * - worst hold slack (ns)
-     - 0.253
-     - 0.137
+     - 0.330
+     - 0.160
    * - routing and antenna violations
      - 0
      - 0
 
-The block has 186 cells besides taps and fill on a die of 70.4 by 70.4 um. The logic bench ran 2999 checks in
+Synthesis gives 177 cells, which the flow places on a die of 72.5 by 72.5 um. The logic bench ran 4708 checks in
 each simulator with no failure, and the reset test found no unknown output.
 
 Layout
@@ -379,11 +403,12 @@ In low gain lna_bias turns three groups of devices off through their own gate bi
 path: the common-source path (vb_cs and vb_cas at vss), the half of M_cg on vb_cgh, and the 24 fingers of M_sink
 on vb_sink2. The replicas raise vb_cg, so that x keeps its level while the other half of M_cg carries all of I_cg,
 and vb_sink, so that the remaining 8 fingers of M_sink carry 4.4 mA. The input resistance rises to about 75 ohm
-while the capacitance of M_cs leaves x, so S11 stays below -10 dB at the calibrated code. The gain falls by the
-common-source path's share (about 6 dB), by the lower gm of M_cg's half (about 2 dB) and by the lower gm of
-M_sink's 8 fingers (about 7 dB). Both of the last two run at a larger V_ov than in high gain, which widens the
+while the capacitance of M_cs leaves x, so S11 stays at -8.75 dB or less at the calibrated code (-10.1 dB at
+tt). On a schematic core at tt the gain fell by 5.4 dB with the common-source path off, by 1.3 dB more with half
+of M_cg off, and by 8.5 dB more with 24 of M_sink's fingers off. Both of the last two run at a larger V_ov than in high gain, which widens the
 linear range where low gain compresses, in M_cg and in the sink. The noise is no longer cancelled, so the noise
-figure in low gain is about 8 to 13 dB. The gain step note records the attempts behind these choices.
+figure in low gain is 9.5 to 12.9 dB at its greatest over the band. The gain step note records the attempts
+behind these choices.
 
 .. include:: datasheet_modes.rst
    :start-after: Do not edit.
@@ -405,22 +430,33 @@ best figure by every sign-off run:
 
 - Comparator offset (row comparator_offset): the offset sigma over 20 samples is 0.141 mV at fast_hot against
   0.13 mV (0.089 mV at tt). The attempts are in the comparator offset note. The calibrated codes of the mismatch
-  run stay within 9 to 15, and every one of the 80 samples meets the S11 limit.
+  run stay within 9 to 16, and every one of the 80 samples meets the S11 limit.
+
+Two of the gain mode's rows are not met, each at some corners, with the variants tried in the gain step note:
+
+- Gain step (row gain_step): 16.34 dB at fast_hot against 10 to 16 dB (13.31 to 15.33 dB at the other corners).
+  Low passives lower R_cg, which the common-source path makes up for in high gain but not in low gain.
+- Low-gain compression (row p1db_low_gain): the input compression point rises by 4.0 dB at slow_hot and 1.5 dB at
+  slow_cold against at least 5 dB (5.1 dB at tt, 6.3 dB at fast_hot). At slow_cold high gain compresses earliest
+  of the corners (about -18 dBm), and in low gain M_cg's half and M_sink's 8 fingers compress together.
 
 The noise figure row is met at every corner, with 4.92 dB at slow_hot, the worst (noise figure note). Two stretch
-rows are missed: nf_1g (3.58 dB at 1 GHz at tt against 3.5 dB) and iip3 (-9.2 dBm from the model at slow_cold
-against -8 dBm, with -7.0 dBm at tt), which the lvt combiner of the noise-figure redesign traded for gain and noise.
-The power row is a typical figure. Over the 20 mismatch samples at tt the power spreads from 22.8 to 26.2 mW, from
-the two-finger replica of M_cs (finding N7 of the design review). The s21 and nf rows hold the nominal design. Over
-the mismatch samples of the same run the least S21 spreads from 9.58 to 11.02 dB at slow_cold, with one sample of
-20 under 10 dB, and the greatest noise figure is above 5 dB in two samples of 20 at slow_hot, at 5.02 dB (finding
-N11). The gain step for strong blockers is later work
-and is not built.
+rows are missed: nf_1g (3.57 dB at 1 GHz at tt against 3.5 dB) and iip3 (-9.3 dBm from the model at slow_cold
+against -8 dBm, with -7.3 dBm at tt), which the lvt combiner of the noise-figure redesign traded for gain and noise.
+The power row is a typical figure, 24.84 mW at tt with the two bias legs of the gain mode (0.36 mW). Over the 20
+mismatch samples at tt the power spreads from 22.1 to 26.8 mW, from the two-finger replica of M_cs (finding N7 of
+the design review). The s21 and nf rows hold the nominal design. Over the mismatch samples of the same run the
+least S21 spreads from 9.35 to 11.05 dB at slow_cold, with three samples of 20 under 10 dB, and the greatest noise
+figure is above 5 dB in three samples of 20 at slow_hot, at up to 5.07 dB (finding N11). Before the gain mode the
+same figures were 9.58 dB and 5.02 dB. The halves of M_cg and M_sink now take their biases from legs of their own,
+which may add to the spread; that was not run on its own.
 
-Beyond the specification's corners, the crossings of its ranges were run once (`make crossings`, doc/crossings.rst).
-The calibration ends at codes 9 to 20, every core device and bias source is saturated (the least margin is 4 mV,
-the vb_cg source at ss with low passives, 1.62 V and 85 C), the greatest noise figure is 4.96 dB at that crossing,
-and S11 is -8.91 dB or less. The codes that the calibration finds lie within 0.05 dB of S11 of the codes of least
-S11 at the four corners (`make s11-sweep`, doc/s11_sweep.rst). The comparator's first stage is a 20 um2
+Beyond the specification's corners, the crossings of its ranges were run once in high gain on commit 51c17e5
+(`make crossings`, doc/crossings.rst). The calibration ends at codes 10 to 21, every core device and bias source is
+saturated (the least margin is 3.6 mV, the vb_cg source at ss with low passives, 1.62 V and 85 C), the greatest
+noise figure is 4.96 dB at that crossing, and S11 is -9.23 dB or less. The gain mode's benches were not run at the
+crossings. The codes that the calibration finds lie within 0.09 dB of S11 of the codes of least
+S11 at the four corners, in high gain on commit 51c17e5 (`make s11-sweep`, doc/s11_sweep.rst); at fast_hot S11 is
+flat within 0.15 dB from code 2 to code 13. The comparator's first stage is a 20 um2
 pfet_01v8_lvt pair that stores its offset, where the architecture's block table asks for 50 um2 or more a device
 (change C2 of the design review).

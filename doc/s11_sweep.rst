@@ -15,162 +15,162 @@ marked with C, and the code of least S11 with B.
      - slow_cold
      - fast_hot
    * - 0
-     - -8.85 (58.0)
-     - -8.03 (64.8)
-     - -8.26 (62.2)
-     - -9.20 (54.4)
+     - -9.19 (55.9)
+     - -8.32 (63.1)
+     - -8.56 (60.3)
+     - -9.55 (51.9)
    * - 1
-     - -8.93 (57.0)
-     - -8.14 (63.8)
-     - -8.38 (61.0)
-     - -9.24 (53.5)
+     - -9.28 (54.8)
+     - -8.44 (62.0)
+     - -8.69 (59.2)
+     - -9.59 (51.1)
    * - 2
-     - -9.01 (56.1)
-     - -8.25 (62.7)
-     - -8.50 (59.9)
-     - -9.28 (52.7)
+     - -9.35 (53.9)
+     - -8.55 (60.9)
+     - -8.81 (58.0)
+     - -9.62 (50.3)
    * - 3
-     - -9.08 (55.2)
-     - -8.34 (61.8)
-     - -8.60 (58.9)
-     - -9.31 (52.0)
+     - -9.42 (53.0)
+     - -8.64 (59.9)
+     - -8.91 (57.0)
+     - -9.64 (49.5)
    * - 4
-     - -9.13 (54.3)
-     - -8.43 (60.9)
-     - -8.70 (57.9)
-     - -9.33 (51.3)
+     - -9.47 (52.1)
+     - -8.73 (59.0)
+     - -9.01 (56.0)
+     - -9.65 (48.8)
    * - 5
-     - -9.18 (53.5)
-     - -8.50 (60.0)
-     - -8.78 (56.9)
-     - -9.34 (50.6)
+     - -9.51 (51.4)
+     - -8.81 (58.2)
+     - -9.09 (55.1)
+     - -9.65 (48.2) B
    * - 6
-     - -9.22 (52.8)
-     - -8.57 (59.2)
-     - -8.85 (56.1)
-     - -9.35 (50.0)
+     - -9.55 (50.6)
+     - -8.88 (57.4)
+     - -9.17 (54.2)
+     - -9.65 (47.6)
    * - 7
-     - -9.25 (52.1)
-     - -8.63 (58.5)
-     - -8.92 (55.2)
-     - -9.35 (49.4) B
+     - -9.57 (49.9)
+     - -8.94 (56.6)
+     - -9.23 (53.3)
+     - -9.64 (47.0)
    * - 8
-     - -9.28 (51.4)
-     - -8.68 (57.8)
-     - -8.98 (54.4)
-     - -9.34 (48.9)
+     - -9.59 (49.3)
+     - -8.99 (55.9)
+     - -9.29 (52.5)
+     - -9.62 (46.5)
    * - 9
-     - -9.29 (50.8)
-     - -8.72 (57.1)
-     - -9.03 (53.7)
-     - -9.34 (48.4)
+     - -9.61 (48.6)
+     - -9.03 (55.3)
+     - -9.34 (51.8)
+     - -9.61 (45.9)
    * - 10
-     - -9.31 (50.2)
-     - -8.76 (56.5)
-     - -9.07 (52.9)
-     - -9.32 (47.9) C
+     - -9.61 (48.0)
+     - -9.06 (54.6)
+     - -9.38 (51.0)
+     - -9.58 (45.5)
    * - 11
-     - -9.31 (49.7) C
-     - -8.79 (55.9)
-     - -9.10 (52.3)
-     - -9.31 (47.5)
+     - -9.61 (47.5) CB
+     - -9.09 (54.1)
+     - -9.41 (50.3)
+     - -9.56 (45.0) C
    * - 12
-     - -9.32 (49.1) B
-     - -8.81 (55.4)
-     - -9.13 (51.6) C
-     - -9.29 (47.0)
+     - -9.61 (46.9)
+     - -9.11 (53.5)
+     - -9.44 (49.7) C
+     - -9.53 (44.6)
    * - 13
-     - -9.31 (48.6)
-     - -8.83 (54.9) C
-     - -9.16 (51.0)
-     - -9.27 (46.6)
+     - -9.60 (46.4)
+     - -9.12 (53.0) C
+     - -9.45 (49.0)
+     - -9.50 (44.2)
    * - 14
-     - -9.31 (48.1)
-     - -8.84 (54.4)
-     - -9.17 (50.3)
-     - -9.24 (46.3)
+     - -9.58 (45.9)
+     - -9.13 (52.5)
+     - -9.47 (48.4)
+     - -9.47 (43.8)
    * - 15
-     - -9.30 (47.6)
-     - -8.84 (53.9)
-     - -9.18 (49.8)
-     - -9.21 (45.9)
+     - -9.57 (45.4)
+     - -9.13 (52.1) B
+     - -9.47 (47.9) B
+     - -9.43 (43.5)
    * - 16
-     - -9.28 (47.2)
-     - -8.84 (53.7) B
-     - -9.18 (49.2) B
-     - -9.18 (45.6)
+     - -9.54 (45.0)
+     - -9.13 (51.9)
+     - -9.47 (47.3)
+     - -9.39 (43.2)
    * - 17
-     - -9.27 (46.8)
-     - -8.84 (53.4)
-     - -9.18 (48.7)
-     - -9.15 (45.2)
+     - -9.52 (44.6)
+     - -9.13 (51.5)
+     - -9.46 (46.8)
+     - -9.35 (42.8)
    * - 18
-     - -9.24 (46.3)
-     - -8.83 (53.0)
-     - -9.18 (48.1)
-     - -9.12 (44.9)
+     - -9.49 (44.2)
+     - -9.12 (51.2)
+     - -9.45 (46.2)
+     - -9.31 (42.5)
    * - 19
-     - -9.22 (45.9)
-     - -8.82 (52.7)
-     - -9.17 (47.6)
-     - -9.08 (44.6)
+     - -9.46 (43.8)
+     - -9.10 (50.8)
+     - -9.43 (45.7)
+     - -9.26 (42.2)
    * - 20
-     - -9.19 (45.5)
-     - -8.81 (52.4)
-     - -9.15 (47.1)
-     - -9.04 (44.3)
+     - -9.42 (43.4)
+     - -9.09 (50.5)
+     - -9.41 (45.2)
+     - -9.21 (42.0)
    * - 21
-     - -9.16 (45.1)
-     - -8.80 (52.1)
-     - -9.13 (46.6)
-     - -8.99 (44.1)
+     - -9.38 (43.0)
+     - -9.07 (50.3)
+     - -9.38 (44.7)
+     - -9.16 (41.7)
    * - 22
-     - -9.13 (44.7)
-     - -8.78 (51.8)
-     - -9.10 (46.1)
-     - -8.95 (43.8)
+     - -9.34 (42.6)
+     - -9.05 (50.0)
+     - -9.35 (44.3)
+     - -9.11 (41.4)
    * - 23
-     - -9.09 (44.3)
-     - -8.76 (51.5)
-     - -9.08 (45.6)
-     - -8.90 (43.5)
+     - -9.30 (42.2)
+     - -9.03 (49.7)
+     - -9.32 (43.8)
+     - -9.05 (41.2)
    * - 24
-     - -9.05 (44.0)
-     - -8.74 (51.3)
-     - -9.04 (45.2)
-     - -8.85 (43.3)
+     - -9.25 (41.9)
+     - -9.01 (49.5)
+     - -9.28 (43.3)
+     - -9.00 (40.9)
    * - 25
-     - -9.01 (43.6)
-     - -8.72 (51.1)
-     - -9.01 (44.7)
-     - -8.80 (43.0)
+     - -9.20 (41.5)
+     - -8.98 (49.3)
+     - -9.24 (42.9)
+     - -8.94 (40.7)
    * - 26
-     - -8.96 (43.2)
-     - -8.70 (50.9)
-     - -8.97 (44.3)
-     - -8.74 (42.8)
+     - -9.14 (41.2)
+     - -8.96 (49.1)
+     - -9.19 (42.5)
+     - -8.88 (40.5)
    * - 27
-     - -8.91 (42.9)
-     - -8.68 (50.7)
-     - -8.93 (43.8)
-     - -8.68 (42.5)
+     - -9.09 (40.8)
+     - -8.93 (48.9)
+     - -9.15 (42.0)
+     - -8.81 (40.3)
    * - 28
-     - -8.86 (42.5)
-     - -8.65 (50.5)
-     - -8.89 (43.4)
-     - -8.62 (42.3)
+     - -9.03 (40.5)
+     - -8.90 (48.7)
+     - -9.10 (41.6)
+     - -8.75 (40.1)
    * - 29
-     - -8.81 (42.2)
-     - -8.63 (50.3)
-     - -8.85 (43.0)
-     - -8.56 (42.1)
+     - -8.98 (40.2)
+     - -8.87 (48.6)
+     - -9.05 (41.2)
+     - -8.68 (39.9)
    * - 30
-     - -8.76 (41.8)
-     - -8.60 (50.1)
-     - -8.80 (42.6)
-     - -8.50 (41.9)
+     - -8.92 (39.8)
+     - -8.84 (48.4)
+     - -9.00 (40.8)
+     - -8.62 (39.7)
    * - 31
-     - -8.71 (41.5)
-     - -8.58 (50.0)
-     - -8.76 (42.2)
-     - -8.44 (41.7)
+     - -8.86 (39.5)
+     - -8.82 (48.2)
+     - -8.95 (40.5)
+     - -8.55 (39.5)

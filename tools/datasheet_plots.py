@@ -312,6 +312,7 @@ def plot_gain_modes(run, path):
     shade_band(figure_noise)
     frequency_axis(gain, 0.1, 4)
     frequency_axis(figure_noise, 0.1, 4)
+    gain.set_xlabel("")
     gain.set_ylim(-15, 20)
     gain.set_ylabel("S21 (dB)", fontsize=8)
     gain.set_title("Both gain modes at the code calibrated in high gain, low gain dashed", fontsize=9)

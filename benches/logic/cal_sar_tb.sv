@@ -233,10 +233,16 @@ module cal_sar_tb;
               $sformatf("result not held, %0d calibrations followed, %s", starts, outputs()));
     endtask
 
-    // reset released 10 ns after an edge, with en high
-    task automatic reset_pulse(input logic [4:0] found);
+    // reset released 10 ns after an edge, with en high; a gain level of 0 or 1 also sets gain_low and checks
+    // that reset clears the mode at once
+    task automatic reset_pulse(input logic [4:0] found, input int gain_level = -1);
         after_edge(10.0);
         rst_n = 1'b0;
+        if (gain_level >= 0) begin
+            #1;
+            check(low_gain === 1'b0, $sformatf("mode not cleared by reset, %s", outputs()));
+            gain_low = gain_level[0];
+        end
         en = 1'b1;
         cal_start = 1'b0;
         skip(2);
@@ -870,19 +876,7 @@ module cal_sar_tb;
         for (int index = 0; index < 2; index++) begin
             found = index == 0 ? NEW_CODE : 5'd6;
             scene = $sformatf("gain_low high at reset release, target %0d", found);
-            after_edge(10.0);
-            rst_n = 1'b0;
-            #1;
-            check(low_gain === 1'b0, $sformatf("mode not cleared by reset, %s", outputs()));
-            en = 1'b1;
-            cal_start = 1'b0;
-            gain_low = 1'b1;
-            skip(2);
-            target = int'(found);
-            compares = 0;
-            after_edge(10.0);
-            rst_n = 1'b1;
-            mark = edges;
+            reset_pulse(found, 1);
             finish(CAL_LIMIT);
             check_result(found, CAL_EDGES);
             check(compares == 5 && low_gain === 1'b0, $sformatf("%0d compares, mode at cal_done, %s", compares,

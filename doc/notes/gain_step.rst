@@ -87,3 +87,49 @@ back, and that the pass device on vb_cgh shares 1.3 pF of charge with vb_cg and 
 The gain switch bench at tt agreed: with the pfet pass device on vb_sink2 the gain took 165 ns after the analog
 edge to settle from low to high gain. Both nets now have their own legs (a copy of the vb_cg leg and of the sink
 leg), and clamps turn them off. That costs 200 uA in high gain.
+
+Result
+------
+
+The CI run on a clean clone of commit 51c17e5 (extracted core) gave the gain mode's rows below. In high gain the least S21
+is within 0.01 dB of the run before the gain mode (commit 6937562) at every corner, the greatest NF is at most
+0.01 dB higher (0.08 dB lower at fast_hot), and S11 came out 0.24 to 0.31 dB lower at every corner. The gates of M_cg now have 1.25 pF on each half where the whole device
+had 1.25 pF, which is the likely cause; it was not run on its own. The wake grew by 7 to 12 ns (156 ns at
+slow_cold) and the power at tt by 0.35 mW to 24.84 mW, from the two new bias legs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_hot
+   * - gain_step (dB, 10 to 16)
+     - 15.21
+     - 15.33
+     - 13.31
+     - 16.34
+   * - s11_low_gain (dB, -8 or less)
+     - -10.14
+     - -8.75
+     - -9.76
+     - -10.46
+   * - p1db_low_gain (dB, 5 or more)
+     - 5.08
+     - 4.03
+     - 1.54
+     - 6.28
+   * - gain_switch (ns, 200 or less)
+     - 146
+     - 158
+     - 175
+     - 130
+   * - model_s21_low_gain (dB, 0.5 or less)
+     - 7.9e-5
+     - 7.0e-5
+     - 5.6e-5
+     - 1.2e-4
+
+The step misses at fast_hot and the compression row at slow_hot and slow_cold. Both stay in the pending list with
+these figures.

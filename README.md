@@ -13,7 +13,7 @@ through power-down, and the amplifier wakes into specification without calibrati
 
 A pin, gain_low, selects a low-gain mode for strong blockers. It turns the common-source path, half of the
 common-gate device and three quarters of the combiner's sink off through their own gate biases, which lowers S21 at
-1 GHz by 13 to 16 dB, keeps the input match at the calibrated code, and raises the input compression point.
+1 GHz by 13.3 to 16.3 dB, keeps the input match at the calibrated code, and raises the input compression point.
 
 The datasheet, doc/datasheet.rst, gives the pins, operating conditions, every row at every corner with its margin,
 the typical curves, the model, the logic and its flow, the layout, the power-down sequencing and the gain modes.
@@ -49,42 +49,50 @@ the typical curves, the model, the logic and its flow, the layout, the power-dow
 ## Results
 
 Figures from the `signoff run signoff/tabard_lna.toml` of `make check` in .ci/run, on a clean clone of commit
-6937562 with an empty HOME (25 December 2026, 56 minutes for the whole of CI on a machine shared with other runs);
-the design is the same in the commit that carries this table, whose power-down bench measures over a shorter
-window at a looser tolerance (the note on the run time of the power-down bench). lna_core is extracted from its drawn layout
-(capacitance only) and the other blocks are simulated from their schematics, at the corners of the specification:
-tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 85 C, high R and C), slow_cold (ss, 1.62 V, -40 C, high R and C) and
-fast_hot (ff, 1.98 V, 85 C, low R and C). Where a row has mismatch samples, the worst sample is given.
+51c17e5 with an empty HOME (25 December 2026, 25 minutes 46 seconds for the whole of CI on 8 cores). lna_core is
+extracted from its drawn layout (capacitance only) and the other blocks are simulated from their schematics, at the
+corners of the specification: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 85 C, high R and C), slow_cold (ss, 1.62 V,
+-40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C). Where a row has mismatch samples, the worst
+sample is given. The gain mode rows are the project's own, and the rows marked reported gate nothing.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| gain at 1 GHz after calibration, sleep and wake, transient (function) | 10 dB or more | 13.88 dB | 13.96 dB | 13.24 dB | 13.60 dB | met |
-| least S21, 0.3 to 2.5 GHz | 10 dB or more | 11.48 dB | 11.08 dB | 10.50 dB | 11.53 dB | met |
-| greatest noise figure, 0.3 to 2.5 GHz | 5 dB or less | 4.10 dB | 4.92 dB | 3.61 dB | 4.55 dB | met |
-| greatest S11 after calibration | -8 dB or less | -9.31 dB | -8.83 dB | -9.13 dB | -9.32 dB | met |
-| greatest S11, 20 mismatch samples at each corner | -8 dB or less | -9.29 dB | -8.77 dB | -9.05 dB | -9.30 dB | met |
-| greatest S11 at the reset code (reported) |  | -9.28 dB | -8.84 dB | -9.18 dB | -9.18 dB |  |
+| gain at 1 GHz after calibration, sleep and wake, transient (function) | 10 dB or more | 13.90 dB | 13.98 dB | 13.26 dB | 13.63 dB | met |
+| least S21, 0.3 to 2.5 GHz | 10 dB or more | 11.47 dB | 11.08 dB | 10.50 dB | 11.52 dB | met |
+| greatest noise figure, 0.3 to 2.5 GHz | 5 dB or less | 4.11 dB | 4.92 dB | 3.61 dB | 4.47 dB | met |
+| greatest S11 after calibration | -8 dB or less | -9.61 dB | -9.12 dB | -9.44 dB | -9.56 dB | met |
+| greatest S11, 20 mismatch samples at each corner | -8 dB or less | -9.59 dB | -9.07 dB | -9.35 dB | -9.53 dB | met |
+| greatest S11 at the reset code (reported) |  | -9.54 dB | -9.13 dB | -9.47 dB | -9.39 dB |  |
 | calibration time, 20 MHz cycles | 40 or less | 26.4 | 26.4 | 26.4 | 26.4 | met |
-| calibrated code | 1 to 30 | 11 | 13 | 12 | 10 | met |
-| calibrated code over 20 mismatch samples (reported) |  | 9 to 13 | 11 to 14 | 10 to 15 | 9 to 13 |  |
-| wake, gain within 1 dB of final | 200 ns or less | 103 ns | 140 ns | 144 ns | 82 ns | met |
-| power-down current, clock running | 5 uA or less |  |  |  | 0.47 uA | met |
-| power-down current drift over its window | 0.25 uA or less |  |  |  | 0.011 uA | met |
-| power after calibration | 25 mW or less | 24.49 mW |  |  |  | met |
-| power after calibration, 20 mismatch samples (reported) |  | 22.76 to 26.22 mW |  |  |  |  |
-| least mu, 10 MHz to 10 GHz, 32 codes, -40 and 85 C | 1 or more | 1.095 | 1.112 | 1.112 | 1.078 | met |
-| bias start-up to 5% | 200 ns or less | 54 ns | 87 ns | 72 ns | 50 ns | met |
-| least V_DS - V_dsat of the signal devices and bias sources | 0 mV or more | 107 mV | 67 mV | 68 mV | 153 mV | met |
-| least V_DS - V_dsat of the replica during the search | 50 mV or more | 876 mV | 638 mV | 943 mV | 798 mV | met |
+| calibrated code | 1 to 30 | 11 | 13 | 12 | 11 | met |
+| calibrated code over 20 mismatch samples (reported) |  | 9 to 14 | 11 to 16 | 10 to 16 | 10 to 13 |  |
+| wake, gain within 1 dB of final | 200 ns or less | 112 ns | 151 ns | 156 ns | 89 ns | met |
+| power-down current, clock running | 5 uA or less |  |  |  | 0.49 uA | met |
+| power-down current drift over its window | 0.25 uA or less |  |  |  | 0.009 uA | met |
+| power after calibration | 25 mW or less | 24.84 mW |  |  |  | met |
+| power after calibration, 20 mismatch samples (reported) |  | 22.05 to 26.81 mW |  |  |  |  |
+| least mu, 10 MHz to 10 GHz, 32 codes, -40 and 85 C | 1 or more | 1.095 | 1.113 | 1.113 | 1.078 | met |
+| bias start-up to 5% | 200 ns or less | 53 ns | 91 ns | 72 ns | 50 ns | met |
+| least V_DS - V_dsat of the signal devices and bias sources | 0 mV or more | 107 mV | 65 mV | 68 mV | 153 mV | met |
+| least V_DS - V_dsat of the replica during the search | 50 mV or more | 877 mV | 637 mV | 942 mV | 800 mV | met |
 | comparator offset, sigma of 20 samples | 0.13 mV or less | 0.089 mV |  |  | 0.141 mV | missed |
 | comparator decision at 0.1 mV, vcm 0.35 and 0.6 V | 40 ns or less | 19.4 ns | 26.1 ns | 32.5 ns | 14.0 ns | met |
-| noise figure at 1 GHz (stretch) | 3.5 dB or less | 3.58 dB |  |  |  | missed |
-| model's S21 at 1 GHz against the transistors' (model) | 0.5 dB or less apart | 1.7e-05 dB | 1.8e-05 dB | 1.6e-05 dB | 2.3e-05 dB | met |
-| IIP3 at 1 GHz (stretch, model) | -8 dBm or more | -7.0 dBm | -6.7 dBm | -9.2 dBm | -3.6 dBm | missed |
+| noise figure at 1 GHz (stretch) | 3.5 dB or less | 3.57 dB |  |  |  | missed |
+| model's S21 at 1 GHz against the transistors' (model) | 0.5 dB or less apart | 4.6e-06 dB | 4.9e-06 dB | 4.3e-06 dB | 6.5e-06 dB | met |
+| IIP3 at 1 GHz (stretch, model) | -8 dBm or more | -7.3 dBm | -6.9 dBm | -9.3 dBm | -3.9 dBm | missed |
+| gain step: S21 at 1 GHz, high gain minus low gain | 10 to 16 dB | 15.21 dB | 15.33 dB | 13.31 dB | 16.34 dB | missed |
+| greatest S11 in low gain at the calibrated code | -8 dB or less | -10.14 dB | -8.75 dB | -9.76 dB | -10.46 dB | met |
+| input 1 dB compression, low gain minus high gain, transient | 5 dB or more | 5.08 dB | 4.03 dB | 1.54 dB | 6.28 dB | missed |
+| gain within 1 dB of final after a gain_low edge, both directions | 200 ns or less | 146 ns | 158 ns | 175 ns | 130 ns | met |
+| model's S21 at 1 GHz in low gain against the transistors' (model) | 0.5 dB or less apart | 7.9e-05 dB | 7.0e-05 dB | 5.6e-05 dB | 1.2e-04 dB | met |
+| S21 flatness over the band in low gain (reported) |  | 3.08 dB | 3.93 dB | 3.71 dB | 2.48 dB |  |
+| greatest noise figure in low gain (reported) |  | 11.08 dB | 12.60 dB | 9.51 dB | 12.88 dB |  |
+| power in low gain, operating point (reported) |  | 12.1 mW | 9.4 mW | 6.5 mW | 20.4 mW |  |
+| IIP3 at 1 GHz in low gain (reported, model) |  | -0.5 dBm | -0.8 dBm | -6.4 dBm | 3.2 dBm |  |
 | failed checks of the logic bench, Icarus and Verilator | none | 0 |  |  |  | met |
 | unknown outputs after reset, Icarus | none | 0 |  |  |  | met |
-| setup slack of the routed logic, slow and fast Liberty, 5% derate | 0 ns or more | 5.96 ns |  |  |  | met |
-| hold slack of the routed logic, slow and fast Liberty, 5% derate | 0 ns or more | 0.137 ns |  |  |  | met |
+| setup slack of the routed logic, slow and fast Liberty, 5% derate | 0 ns or more | 6.17 ns |  |  |  | met |
+| hold slack of the routed logic, slow and fast Liberty, 5% derate | 0 ns or more | 0.160 ns |  |  |  | met |
 | routing and antenna violations of the routed logic | none | 0 |  |  |  | met |
 
 `signoff run signoff/lna_core.toml` checks the drawn core on its own: DRC clean, LVS matched, extracted, and its
@@ -92,12 +100,14 @@ gain at 1 GHz from a short bench of the core alone. The curves of doc/lna_curves
 the four corners, with the band shaded) are drawn by `tools/plot_lna.py` from the lna runs of the same `signoff
 run`, and doc/lna_core_layout.png by `make layout-png` from the GDS.
 
-Rows not met are listed with their reasons in signoff/pending, which CI prints, beside the gain step for strong
-blockers, which is later work. The power row is a typical figure; over the 20 mismatch samples at tt the power
-spreads from 22.8 to 26.2 mW (finding N7 of the design review). The s21 and nf rows hold the nominal design; over
-the mismatch samples of the same run one of 20 at slow_cold has a least S21 under 10 dB, and two of 20 at slow_hot
-a noise figure above 5 dB (finding N11). doc/s11_sweep.rst holds S11 against the held code at the four corners, and doc/crossings.rst the
-figures at the crossings of the specification's ranges.
+Rows not met are listed with their reasons in signoff/pending, which CI prints. Two rows of the gain mode miss: the
+step is 16.34 dB at fast_hot against 16 dB, and the low-gain compression point is 4.0 dB and 1.5 dB above high
+gain's at slow_hot and slow_cold against 5 dB; the gain step note records the variants tried. The power row is a
+typical figure; over the 20 mismatch samples at tt the power spreads from 22.1 to 26.8 mW (finding N7 of the design
+review). The s21 and nf rows hold the nominal design; over the mismatch samples of the same run three of 20 at
+slow_cold have a least S21 under 10 dB (9.35 dB the least), and three of 20 at slow_hot a noise figure above 5 dB
+(5.07 dB the greatest) (finding N11). doc/s11_sweep.rst holds S11 against the held code at the four corners, and
+doc/crossings.rst the figures at the crossings of the specification's ranges, both in high gain on commit 51c17e5.
 
 ## Blocks
 
