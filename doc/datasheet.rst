@@ -298,34 +298,56 @@ without the bias nets, read 1.1 to 1.9 dB high. The capacitance and pole at y co
 admittance of y at 1 GHz. The wake model follows only the coupling networks and the bias nets' own time constants,
 so it misses the start-up of the reference in lna_bias and reads 24 to 58 ns short of the wake bench.
 
-The intercept was checked once against two tones at 1.00 and 1.02 GHz on the transistors at tt, at the
-calibrated code, with `make iip3-check` (benches/two_tone.py, run on 2026-12-25 on commit 6937562, the design of
-the run above):
+The intercept was checked once against two tones at 1.00 and 1.02 GHz on the transistors at tt, in both gain
+modes at the code calibrated in high gain, with `make iip3-check` (benches/two_tone.py, run on 2026-12-25 on the
+working copy of commit 3ce6c60, whose netlists are those of the run above):
 
 .. list-table::
    :header-rows: 1
 
-   * - Source power a tone
+   * - Mode
+     - Source power a tone
      - Fundamental out
      - Third-order product out
      - IIP3
-   * - -24 dBm
-     - -10.65 dBm
-     - -44.51 dBm
-     - -7.07 dBm
-   * - -18 dBm
-     - -5.81 dBm
-     - -29.92 dBm
-     - -5.94 dBm
-   * - model, Volterra series
+   * - high
+     - -24 dBm
+     - -10.66 dBm
+     - -44.01 dBm
+     - -7.32 dBm
+   * -
+     - -18 dBm
+     - -5.85 dBm
+     - -29.74 dBm
+     - -6.06 dBm
+   * -
+     - model, Volterra series
      -
      -
-     - -7.03 dBm
+     - -7.32 dBm
+   * - low
+     - -24 dBm
+     - -25.40 dBm
+     - -74.33 dBm
+     - 0.47 dBm
+   * -
+     - -18 dBm
+     - -19.81 dBm
+     - -53.08 dBm
+     - -1.37 dBm
+   * -
+     - model, Volterra series
+     -
+     -
+     - -0.53 dBm
 
-At -24 dBm a tone the model is within 0.05 dB of the two-tone figure. At -18 dBm the fundamental has begun to
-compress. The model takes the devices' transfer curves at their DC bias and leaves out the distortion of the
-output conductances and of the bias blocks. At tt both meet the stretch goal of -8 dBm, and at slow_cold the model
-gives -9.2 dBm.
+In high gain the model is within 0.01 dB of the two-tone figure at -24 dBm a tone, and at -18 dBm the fundamental
+has begun to compress. In low gain the model reads 1.0 dB under the two tones at -24 dBm and 0.8 dB over them at
+-18 dBm, where the product grows faster than third order as M_cg's half and M_sink's 8 fingers near their limits.
+The model takes the devices' transfer curves at their DC bias and leaves out the distortion of the output
+conductances and of the bias blocks. At tt high gain meets the stretch goal of -8 dBm, and at slow_cold the model
+gives -9.3 dBm. The intercepts rise by 5 to 8 dB in low gain, and the compression point, which the series cannot
+see, rises by 5.1 dB at tt (gain_mode bench).
 
 Calibration logic
 -----------------
