@@ -424,25 +424,26 @@ within two clock edges of the wake, after the amplifier has woken in the mode it
 In low gain lna_bias turns three groups of devices off through their own gate biases, with no switch in the signal
 path: the common-source path (vb_cs and vb_cas at vss), the half of M_cg on vb_cgh, and the 24 fingers of M_sink
 on vb_sink2. The replicas raise vb_cg, so that x keeps its level while the other half of M_cg carries all of I_cg,
-and vb_sink, so that the remaining 8 fingers of M_sink carry 4.4 mA. The input resistance rises to about 75 ohm
-while the capacitance of M_cs leaves x, so S11 stays at -8.75 dB or less at the calibrated code (-10.1 dB at
-tt). On a schematic core at tt the gain fell by 5.4 dB with the common-source path off, by 1.3 dB more with half
-of M_cg off, and by 8.5 dB more with 24 of M_sink's fingers off. Both of the last two run at a larger V_ov than in high gain, which widens the
-linear range where low gain compresses, in M_cg and in the sink. The noise is no longer cancelled, so the noise
-figure in low gain is 9.5 to 12.9 dB at its greatest over the band. The gain step note records the attempts
-behind these choices.
+and vb_sink, so that the remaining 8 fingers of M_sink carry 4.4 mA. The input resistance at 1 GHz rises from
+45 to 53 ohm to 62 to 72 ohm while the capacitance of M_cs leaves x, so S11 stays at -8.75 dB or less at the
+calibrated code (-10.1 dB at tt). On a schematic core at tt the gain fell by 5.4 dB with the common-source path
+off, by 1.3 dB more with half of M_cg off, and by 8.5 dB more with 24 of M_sink's fingers off. M_cg's half and
+M_sink's 8 fingers both run at a larger V_ov than in high gain, which widens the linear range of the two places
+where low gain compresses. The noise is no longer cancelled, so the noise figure in low gain is 9.5 to 12.9 dB at
+its greatest over the band. The gain step note records the attempts behind these choices.
 
 .. include:: datasheet_modes.rst
    :start-after: Do not edit.
 
 .. figure:: datasheet/gain_modes.png
 
-   S21 and noise figure in both modes at the code calibrated in high gain, at the four corners (gain_mode bench).
+   S21 and noise figure in both modes at the code calibrated in high gain, at the four corners (gain_mode bench of
+   the run named by the results table).
 
 .. figure:: datasheet/gain_switch.png
 
    Gain at 1 GHz after each edge of gain_low, with the logic acting and each edge 2 ns after a falling clock edge,
-   the latest phase that cal_sar allows (gain_switch bench).
+   the latest phase that cal_sar allows (gain_switch bench of the run named by the results table).
 
 Rows not met and known limitations
 ----------------------------------

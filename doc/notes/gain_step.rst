@@ -17,14 +17,15 @@ showed two things that the plan had missed:
 The mode therefore takes its step where it also widens the linear range. In low gain three sets of devices are
 turned off through their own gate biases, with no switch in the signal path:
 
-- the common-source path (vb_cs and vb_cas clamped), about 6 dB;
+- the common-source path (vb_cs and vb_cas clamped), 5.4 dB at tt;
 - half of M_cg (vb_cgh clamped), with vb_cg raised by the replica so that x keeps its level. The other half
-  carries all of I_cg at twice the density, so its gm falls to about two thirds and its input resistance rises to
-  about 75 ohm. This takes about 2.3 dB and gives the common-gate stage about 1.4 times the V_ov. The capacitance of
-  M_cs leaves x at the same time, so S11 improves;
+  carries all of I_cg at twice the density, so its gm falls to about two thirds and the input resistance at 1 GHz
+  rises from 45 to 53 ohm to 62 to 72 ohm over the corners. This takes 1.3 dB more at tt and gives the
+  common-gate stage about 1.4 times the V_ov. The capacitance of M_cs leaves x at the same time, so S11 improves;
 - 24 of M_sink's 32 fingers (vb_sink2 clamped), with the other 8 carrying the combiner current at more than four
   times the density, so gm_sink falls to about a third while the current that sets the output swing stays. The
-  combiner runs at 4.4 mA in low gain, because the 7.8 mA of the common-source path is free then.
+  combiner runs at 4.4 mA in low gain, because the 7.8 mA of the common-source path is free then. This takes
+  8.5 dB more at tt.
 
 Attempts
 --------
