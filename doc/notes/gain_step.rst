@@ -7,8 +7,8 @@ gives about 6 dB at the cancelling condition, and to take the rest from the comb
 power transient (the method of the gain_mode bench, on a scratch copy with a schematic core and the logic held)
 showed two things that the plan had missed:
 
-- In high gain the input compression point is -16.6 dBm at tt, and it is set softly by the cancelling pair, not by
-  M_cg's cut-off. The noise cancelling also cancels most of M_cg's distortion.
+- In high gain the input compression point is -16.6 dBm at tt. The gain falls gradually, well before M_cg's
+  cut-off near -10 dBm, while y still follows x within 0.5 dB at -15 dBm.
 - With the common-source path off, M_sf's gate is still, so the follower is only a load of 1/gm_sf on rf_out, and
   M_sink must drive rf_out alone against it. Two thirds of M_sink's signal current then flows in M_sf, and M_sink
   reaches its 3.2 mA bias at about -18 dBm of input, so the low-gain compression point was 2.9 dB below high
