@@ -94,9 +94,8 @@ def compression(setting, net, code, mode):
     """Gain at 1 GHz at each step of the available power, from one transient."""
     powers = np.arange(FIRST_DBM, LAST_DBM[mode] + STEP_DB / 2, STEP_DB)
     points, windows, stop = staircase(powers)
-    bits = " ".join(f"held_code{bit}={(code >> bit) & 1}" for bit in range(5))
     deck = f"""{net}
-.param {bits} held_replica=0 held_low_gain={1 if mode == "low" else 0}
+{bench.held_parameters(code, replica=0, low_gain=1 if mode == "low" else 0)}
 {bench.sources(reset="{vdd}", enable="{vdd}", start="0")}
 vamplitude amplitude 0 pwl({points})
 btone tone 0 v = v(amplitude) * sin({2 * np.pi * TONE_HZ:.9g} * time)

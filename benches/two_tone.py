@@ -39,9 +39,8 @@ def main():
     for mode, power in runs:
         amplitude = float(distortion.dbm_to_amplitude(power, SOURCE_OHMS))
         label = f"{mode}_{abs(power):.0f}"
-        bits = " ".join(f"held_code{bit}={(code >> bit) & 1}" for bit in range(5))
         deck = f"""{bench.netlist(setting, held)}
-.param {bits} held_replica=0 held_low_gain={1 if mode == 'low' else 0}
+{bench.held_parameters(code, replica=0, low_gain=1 if mode == "low" else 0)}
 {bench.sources(reset="{vdd}", enable="{vdd}", start="0")}
 vtone1 tone1 0 sin(0 {amplitude:.6g} {TONES[0]:.6g})
 vtone2 tone2 tone1 sin(0 {amplitude:.6g} {TONES[1]:.6g})

@@ -69,10 +69,11 @@ def netlist(setting, logic):
     ])
 
 
-def sources(reset, enable, start, gain="0"):
+def sources(reset, enable, start):
     """Supplies, the board, and the clock and logic inputs through kit buffers on a driver supply of their own.
 
-    reset, enable, start and gain are the waveforms of rst_n, en, cal_start and gain_low at the buffers' inputs.
+    reset, enable and start are the waveforms of rst_n, en and cal_start at the buffers' inputs; gain_low is held
+    low, and a held logic's mode is set by held_low_gain instead.
     """
     return f"""vdda vdda 0 {{vdd}}
 vccd vccd 0 {{vdd}}
@@ -85,16 +86,21 @@ venable enable_source 0 {enable}
 xenable enable_source 0 0 driver driver en sky130_fd_sc_hd__buf_2
 vstart start_source 0 {start}
 xstart start_source 0 0 driver driver cal_start sky130_fd_sc_hd__buf_2
-vgain gain_source 0 {gain}
+vgain gain_source 0 0
 xgain gain_source 0 0 driver driver gain_low sky130_fd_sc_hd__buf_2
 {BOARD}"""
 
 
+def held_parameters(code, replica, low_gain=0):
+    """The .param line that sets the held logic's outputs."""
+    bits = " ".join(f"held_code{bit}={(code >> bit) & 1}" for bit in range(5))
+    return f".param {bits} held_replica={replica} held_low_gain={low_gain}"
+
+
 def held(code, replica, low_gain=0):
     """Deck lines of a small-signal run: the held logic's starting outputs, its inputs and the two ports."""
-    bits = " ".join(f"held_code{bit}={(code >> bit) & 1}" for bit in range(5))
     return "\n".join([
-        f".param {bits} held_replica={replica} held_low_gain={low_gain}",
+        held_parameters(code, replica, low_gain),
         sources(reset="{vdd}", enable="{vdd}", start="0"),
         "vport1 port_in 0 dc 0 ac 1 portnum 1 z0 50",
         "vport2 port_out 0 dc 0 ac 0 portnum 2 z0 50",
