@@ -298,7 +298,7 @@ without the bias nets, read 1.1 to 1.9 dB high. The capacitance and pole at y co
 admittance of y at 1 GHz. The wake model follows only the coupling networks and the bias nets' own time constants,
 so it misses the start-up of the reference in lna_bias and reads 24 to 58 ns short of the wake bench.
 
-The intercept was checked once against two tones at 1.00 and 1.02 GHz on the transistors at tt, in both gain
+The intercept was compared once with two tones at 1.00 and 1.02 GHz on the transistors at tt, in both gain
 modes at the code calibrated in high gain, with `make iip3-check` (benches/two_tone.py, run on 2026-12-25 on the
 working copy of commit 3ce6c60, whose netlists are those of the run above):
 
@@ -341,13 +341,14 @@ working copy of commit 3ce6c60, whose netlists are those of the run above):
      -
      - -0.53 dBm
 
-In high gain the model is within 0.01 dB of the two-tone figure at -24 dBm a tone, and at -18 dBm the fundamental
-has begun to compress. In low gain the model reads 1.0 dB under the two tones at -24 dBm and 0.8 dB over them at
--18 dBm, where the product grows faster than third order as M_cg's half and M_sink's 8 fingers near their limits.
-The model takes the devices' transfer curves at their DC bias and leaves out the distortion of the output
-conductances and of the bias blocks. At tt high gain meets the stretch goal of -8 dBm, and at slow_cold the model
-gives -9.3 dBm. The intercepts rise by 5 to 8 dB in low gain, and the compression point, which the series cannot
-see, rises by 5.1 dB at tt (gain_mode bench).
+The two tones at -24 and -18 dBm a tone lie above the range where the third-order product grows by 3 dB per dB: in
+high gain it grows by 14.3 dB between them, and at -18 dBm the fundamental has begun to compress. So they do not
+confirm the model's intercepts, and the nearness of the two figures at -24 dBm in high gain is no check of the
+intercept. The model takes the devices' transfer curves at their DC bias and leaves out the distortion of the
+output conductances and of the bias blocks, so its intercepts can read high. The same caution covers the low-gain
+intercepts, where the product grows faster than third order as M_cg's half and M_sink's 8 fingers near their
+limits. The model gives -7.3 dBm at tt in high gain and -9.3 dBm at slow_cold. Its intercepts rise by 5 to 8 dB in
+low gain, and the compression point, which the series cannot see, rises by 5.1 dB at tt (gain_mode bench).
 
 Calibration logic
 -----------------
@@ -404,11 +405,13 @@ Layout
 Power-down and wake
 -------------------
 
-Hold rst_n low until vccd is up, with en low or high. At the release of rst_n the code is 10000 and a calibration
-starts once en is high. cal_done rises when the code is valid. en low powers the amplifier down with the clamps of
-lna_bias and keeps the code in cal_sar, which draws only leakage while the clock runs. en high wakes the amplifier,
-which is within 1 dB of its final gain in 200 ns or less at every corner without calibrating again. A new
-calibration is requested by a rising edge of cal_start while en is high, and rst_n low clears the stored codes.
+Hold rst_n low until both vccd and vdda are within their range, with en low or high. If vdda reaches its range
+after rst_n is released, request a calibration with cal_start once it has. At the release of rst_n the code is
+10000 and a calibration starts once en is high. cal_done rises when the code is valid. en low powers the amplifier
+down with the clamps of lna_bias and keeps the code in cal_sar, which draws only leakage while the clock runs. en
+high wakes the amplifier, which is within 1 dB of its final gain in 200 ns or less at every corner without
+calibrating again. A new calibration is requested by a rising edge of cal_start while en is high, and rst_n low
+clears the stored codes.
 
 Gain modes
 ----------

@@ -72,7 +72,7 @@ sample is given. The gain mode rows are the project's own, and the rows marked r
 | power after calibration | 25 mW or less | 24.84 mW |  |  |  | met |
 | power after calibration, 20 mismatch samples (reported) |  | 22.05 to 26.81 mW |  |  |  |  |
 | least mu, 10 MHz to 10 GHz, 32 codes, -40 and 85 C | 1 or more | 1.095 | 1.113 | 1.113 | 1.078 | met |
-| bias start-up to 5% | 200 ns or less | 53 ns | 91 ns | 72 ns | 50 ns | met |
+| bias start-up, within 5% of final | 200 ns or less | 53 ns | 91 ns | 72 ns | 50 ns | met |
 | least V_DS - V_dsat of the signal devices and bias sources | 0 mV or more | 107 mV | 65 mV | 68 mV | 153 mV | met |
 | least V_DS - V_dsat of the replica during the search | 50 mV or more | 877 mV | 637 mV | 942 mV | 800 mV | met |
 | comparator offset, sigma of 20 samples | 0.13 mV or less | 0.089 mV |  |  | 0.141 mV | missed |
